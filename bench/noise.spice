@@ -1,0 +1,57 @@
+* shipeak noise bench
+* ------------------------------------------------------------------------
+* noise.spice   1 p.e. peak over rms output noise
+* ------------------------------------------------------------------------
+.include spice/sipm.spice
+
+* ---------------------------------------------------------------- supplies and references
+Vdd     vdd    0      {vdd}
+Vref    vrefs  0      dc 1.2 ac 1
+Rref    vrefs  vref   1k
+Ibias   ibias  0      10u
+Vrange  range  0      0
+Vth     vth    0      0.27
+
+* peak detector armed: charge path closed, weak sink on
+Vcharge charge 0      {vdd}
+Varm    arm    0      {vdd}
+Vclear  clear  0      0
+
+* ---------------------------------------------------------------- channel front end
+Xbias   vdd 0 ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf bias
+Xcsa    vdd 0 in co vcm range ib_csa csa
+Xsh     vdd 0 co so vsh ib_shaper shaper
+Xdisc   vdd 0 so vth trig ib_disc disc
+Xpkd    vdd 0 so hold charge arm clear ib_peakdet peakdet
+Xbuf    vdd 0 hold bo ib_outbuf outbuf
+Cadc    bo     0      2p
+
+* ---------------------------------------------------------------- detector
+Xdet    in 0 sipm
+Xp      in 0 sipm_pulse npe=1 t0=50n
+
+.control
+option itl1=500 itl6=200
+op
+let base = v(so)
+let vthr = base + 0.02
+alter vth dc = vthr
+
+* output noise, 1 kHz to 1 GHz
+noise v(so) vref dec 20 1k 1g
+setplot noise2
+let noise_rms_uv = onoise_total*1e6
+
+* 1 p.e. response
+save so
+tran 0.2n 450n
+meas tran vbase avg v(so) from=20n to=48n
+meas tran vpeak max v(so) from=50n to=450n
+let peak_1pe_mv = (vpeak - vbase)*1000
+let snr_1pe = peak_1pe_mv*1000/noise2.noise_rms_uv
+let noise_rms_uv = noise2.noise_rms_uv
+echo "noise_rms_uv = $&noise_rms_uv"
+echo "peak_1pe_mv = $&peak_1pe_mv"
+echo "snr_1pe = $&snr_1pe"
+.endc
+.end

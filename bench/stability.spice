@@ -1,0 +1,180 @@
+* shipeak loop stability, Tian's method on every feedback amplifier
+* ------------------------------------------------------------------------
+* stability.spice   phase margins of every feedback loop
+* ------------------------------------------------------------------------
+.include spice/sipm.spice
+.param  rng=0
+
+* ---------------------------------------------------------------- supplies and references
+Vdd     vdd    0      {vdd}
+Vref    vrefs  0      1.2
+Rref    vrefs  vref   1k
+Ibias   ibias  0      10u
+Vrange  range  0      {rng*vdd}
+Vth     vth    0      0.27
+
+* peak detector armed: charge path closed, weak sink on
+Vcharge charge 0      {vdd}
+Varm    arm    0      {vdd}
+Vclear  clear  0      0
+
+* ---------------------------------------------------------------- channel front end
+Xbias   vdd 0 ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf bias
+Xcsa    vdd 0 in co vcm range ib_csa csa
+Xsh     vdd 0 co so vsh ib_shaper shaper
+Xdisc   vdd 0 so vth trig ib_disc disc
+Xpkd    vdd 0 so hold charge arm clear ib_peakdet peakdet
+Xbuf    vdd 0 hold bo ib_outbuf outbuf
+Cadc    bo     0      2p
+Xdet    in 0 sipm
+
+* ---------------------------------------------------------------- current injection
+* Each loop is broken at the zero-volt Vloop in series with its amplifier
+* output. Tian's method pairs a voltage run on Vloop with a current run
+* into the load side of the same node.
+Iicsa   0      co     dc 0 ac 0
+Iish    0      so     dc 0 ac 0
+
+* ================================================================ detector and buffer loops
+* Each loop is broken at the internal 0 V source Vloop, which sits between
+* the fed-back node (hold, out) and the inverting input gate. Run 1 drives
+* Vloop with 1 V, run 2 injects 1 A into the fed-back node, and
+*   T = (1 - v(gate, run 1) - i(hold to gate, run 2)) / (v(gate, run 1) + i(hold to gate, run 2))
+
+Vhi    hi    0     {vdd}
+
+* ---------------------------------------------------------------- peakdet, armed sink
+* charger carries the weak sink alone
+Vins   ins   0     0.25
+Ibs    vdd   ibs   10u
+Xpds   vdd 0 ins holds hi hi 0 ibs peakdet
+Iinjs  0     holds dc 0 ac 0
+
+* ---------------------------------------------------------------- peakdet, tracking
+* 30 uA more at the hold node gives the 40 uA of a full-scale rise
+Vint   int   0     0.5
+Ibt    vdd   ibt   10u
+Xpdt   vdd 0 int holdt hi hi 0 ibt peakdet
+Itrk   holdt 0     30u
+Iinjt  0     holdt dc 0 ac 0
+
+* ---------------------------------------------------------------- outbuf, 2 pF
+Vinb   inb   0     0.5
+Ibb    vdd   ibb   10u
+Xob    vdd 0 inb outb ibb outbuf
+Cload  outb  0     2p
+Iinjb  0     outb  dc 0 ac 0
+
+.control
+set noaskquit
+* voltage injection
+alter @v.xpds.vloop[acmag] = 1
+alter @v.xpdt.vloop[acmag] = 1
+alter @v.xob.vloop[acmag]  = 1
+ac dec 40 1k 10g
+let vs1 = v(xpds.ng)
+let vt1 = v(xpdt.ng)
+let vb1 = v(xob.fb)
+let keep_freq = frequency
+
+* current injection
+alter @v.xpds.vloop[acmag] = 0
+alter @v.xpdt.vloop[acmag] = 0
+alter @v.xob.vloop[acmag]  = 0
+alter @iinjs[acmag] = 1
+alter @iinjt[acmag] = 1
+alter @iinjb[acmag] = 1
+ac dec 40 1k 10g
+let is2 = -v.xpds.vloop#branch
+let it2 = -v.xpdt.vloop#branch
+let ib2 = -v.xob.vloop#branch
+
+* loop gains
+let ts = (1 - ac1.vs1 - is2) / (ac1.vs1 + is2)
+let tt = (1 - ac1.vt1 - it2) / (ac1.vt1 + it2)
+let tb = (1 - ac1.vb1 - ib2) / (ac1.vb1 + ib2)
+let ts_db = db(ts)
+let tt_db = db(tt)
+let tb_db = db(tb)
+let ts_ph = 180/pi*cph(ts)
+let tt_ph = 180/pi*cph(tt)
+let tb_ph = 180/pi*cph(tb)
+
+meas ac fc_sink  when ts_db=0 fall=last
+meas ac ph_sink  find ts_ph at=fc_sink
+meas ac fc_track when tt_db=0 fall=last
+meas ac ph_track find tt_ph at=fc_track
+meas ac fc_buf   when tb_db=0 fall=last
+meas ac ph_buf   find tb_ph at=fc_buf
+
+let pm_sink  = 180 + ph_sink
+let pm_track = 180 + ph_track
+let pm_buf   = 180 + ph_buf
+let pm_pd    = min(pm_sink, pm_track)
+let fc_sink_mhz  = fc_sink/1e6
+let fc_track_mhz = fc_track/1e6
+let fc_buf_mhz   = fc_buf/1e6
+
+echo "pm_peakdet_sink_deg = $&pm_sink"
+echo "pm_peakdet_track_deg = $&pm_track"
+echo "pm_peakdet_deg = $&pm_pd"
+echo "pm_buffer_deg = $&pm_buf"
+echo "fc_peakdet_sink_mhz = $&fc_sink_mhz"
+echo "fc_peakdet_track_mhz = $&fc_track_mhz"
+echo "fc_buffer_mhz = $&fc_buf_mhz"
+
+* ================================================================ preamplifier and shaper loops
+* preamplifier, both ranges
+foreach r 0 1
+  if $r = 1
+    alterparam rng=1
+    reset
+  end
+  op
+  alter @v.xcsa.vloop[acmag] = 1
+  alter @iicsa[acmag] = 0
+  ac dec 40 1k 1g
+  let tv = -v(xcsa.oo)/v(co)
+  set vplot = $curplot
+  alter @v.xcsa.vloop[acmag] = 0
+  alter @iicsa[acmag] = 1
+  ac dec 40 1k 1g
+  let iv = i(v.xcsa.vloop)
+  let ti = -iv/(1 + iv)
+  let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac phc find tph when tdb=0
+  let pm = 180 + phc
+  if $r = 0
+    let pm_csa_high_deg = pm
+    echo "pm_csa_high_deg = $&pm"
+  else
+    let pm_csa_low_deg = pm
+    echo "pm_csa_low_deg = $&pm"
+  end
+  alter @v.xcsa.vloop[acmag] = 0
+end
+
+* shaper, high range
+alterparam rng=0
+reset
+op
+alter @v.xsh.vloop[acmag] = 1
+alter @iish[acmag] = 0
+ac dec 40 1k 1g
+let tv = -v(xsh.oo)/v(so)
+set vplot = $curplot
+alter @v.xsh.vloop[acmag] = 0
+alter @iish[acmag] = 1
+ac dec 40 1k 1g
+let iv = i(v.xsh.vloop)
+let ti = -iv/(1 + iv)
+let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac phc find tph when tdb=0
+let pm_shaper_deg = 180 + phc
+echo "pm_shaper_deg = $&pm_shaper_deg"
+.endc
+.end

@@ -1,0 +1,247 @@
+# ------------------------------------------------------------------------
+# measure.tcl   waveform measurements for the channel benches
+# ------------------------------------------------------------------------
+
+package require Tcl 8.6
+
+namespace eval measure {
+    namespace export *
+}
+
+# ---------------------------------------------------------------- waveform files
+# Reads a file written by ngspice's wrdata with wr_singlescale and
+# wr_vecnames set. Returns a dict from vector name to its list of values,
+# with the scale under "time".
+proc measure::read_waves {path} {
+    if {![file readable $path]} {
+        error "waveform file $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[llength $lines] < 3} {
+        error "waveform file $path holds no samples"
+    }
+    set names [lmap name [regexp -all -inline {\S+} [lindex $lines 0]] {
+        string tolower $name
+    }]
+    if {[llength $names] < 2} {
+        error "waveform file $path has no vector names"
+    }
+    set names [lreplace $names 0 0 time]
+    set columns [lrepeat [llength $names] {}]
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "$path line $row: [llength $fields] fields, expected [llength $names]"
+        }
+        set column 0
+        foreach field $fields {
+            if {![regexp $number $field]} {
+                error "$path line $row: '$field' is not a number"
+            }
+            lset columns $column end+1 $field
+            incr column
+        }
+    }
+    set waves [dict create]
+    foreach name $names values $columns {
+        dict set waves $name $values
+    }
+    set times [dict get $waves time]
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        if {[lindex $times $i] < [lindex $times $i-1]} {
+            error "$path: time runs backwards at sample $i"
+        }
+    }
+    return $waves
+}
+
+proc measure::wave {waves name} {
+    set key [string tolower $name]
+    if {![dict exists $waves $key]} {
+        error "no vector $name in the waveform file"
+    }
+    return [dict get $waves $key]
+}
+
+# ---------------------------------------------------------------- point measures
+# Time of the count-th crossing of level in direction rise or fall, at or
+# after time from, interpolated linearly.
+proc measure::crossing {times values level direction {from 0} {count 1}} {
+    if {$direction ni {rise fall}} {
+        error "direction must be rise or fall, not $direction"
+    }
+    set seen 0
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$direction eq "rise"} {
+            set crossed [expr {$previous < $level && $value >= $level}]
+        } else {
+            set crossed [expr {$previous > $level && $value <= $level}]
+        }
+        if {$crossed} {
+            set share [expr {($level - $previous) / double($value - $previous)}]
+            set at [expr {$previous_time + $share * ($time - $previous_time)}]
+            if {$at >= $from && [incr seen] == $count} {
+                return $at
+            }
+        }
+        set previous_time $time
+        set previous $value
+    }
+    error "no $direction crossing number $count of $level after $from"
+}
+
+# Number of crossings of level in direction within [from, to].
+proc measure::count_crossings {times values level direction from to} {
+    set count 0
+    while {![catch {crossing $times $values $level $direction $from [expr {$count + 1}]} at]
+           && $at <= $to} {
+        incr count
+    }
+    return $count
+}
+
+proc measure::value_at {times values at} {
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$at < $first || $at > $last} {
+        error "time $at lies outside the run ($first to $last)"
+    }
+    set previous_time $first
+    set previous [lindex $values 0]
+    foreach time $times value $values {
+        if {$time >= $at} {
+            if {$time == $previous_time} {
+                return $value
+            }
+            set share [expr {($at - $previous_time) / double($time - $previous_time)}]
+            return [expr {$previous + $share * ($value - $previous)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+}
+
+# Largest and smallest value within [from, to], the ends included.
+proc measure::extremes {times values from to} {
+    set highest [value_at $times $values $from]
+    set lowest $highest
+    foreach time $times value $values {
+        if {$time > $from && $time < $to} {
+            if {$value > $highest} { set highest $value }
+            if {$value < $lowest} { set lowest $value }
+        }
+    }
+    set end [value_at $times $values $to]
+    if {$end > $highest} { set highest $end }
+    if {$end < $lowest} { set lowest $end }
+    return [list $highest $lowest]
+}
+
+# Time average of values over [from, to], by the trapezoid rule.
+proc measure::average {times values from to} {
+    if {$to <= $from} {
+        error "empty averaging interval $from to $to"
+    }
+    set area 0.0
+    set previous_time $from
+    set previous [value_at $times $values $from]
+    foreach time $times value $values {
+        if {$time > $from && $time < $to} {
+            set area [expr {$area + 0.5 * ($value + $previous) * ($time - $previous_time)}]
+            set previous_time $time
+            set previous $value
+        }
+    }
+    set end [value_at $times $values $to]
+    set area [expr {$area + 0.5 * ($end + $previous) * ($to - $previous_time)}]
+    return [expr {$area / ($to - $from)}]
+}
+
+# ---------------------------------------------------------------- events
+# One event of the channel: trigger, hold edge and valid edge, the held
+# output read after valid, and the peak-detector error against the
+# shaper's own peak, both taken from their levels just before the pulse.
+proc measure::event {waves pulse_time {read_delay 5e-9}} {
+    set times [wave $waves time]
+    set half [expr {[lindex [wave $waves v(vdd_dc)] 0] / 2.0}]
+    set trigger [crossing $times [wave $waves v(trig)] $half rise $pulse_time]
+    set hold_edge [crossing $times [wave $waves v(xdut.charge)] $half fall $trigger]
+    set valid_edge [crossing $times [wave $waves v(valid)] $half rise $hold_edge]
+    set shaper [wave $waves v(xdut.sh)]
+    set node [wave $waves v(xdut.hold)]
+    set before [expr {$pulse_time - 1e-9}]
+    set shaper_peak [lindex [extremes $times $shaper $pulse_time $hold_edge] 0]
+    set shaper_rise [expr {$shaper_peak - [value_at $times $shaper $before]}]
+    set hold_rise [expr {[value_at $times $node [expr {$hold_edge - 1e-9}]]
+                         - [value_at $times $node $before]}]
+    return [dict create \
+        trigger    $trigger \
+        hold_edge  $hold_edge \
+        valid_edge $valid_edge \
+        held       [value_at $times [wave $waves v(out)] [expr {$valid_edge + $read_delay}]] \
+        peak_error [expr {$hold_rise - $shaper_rise}]]
+}
+
+# ---------------------------------------------------------------- figures
+# Least-squares line through the points; returns slope and intercept.
+proc measure::line_fit {xs ys} {
+    set count [llength $xs]
+    if {$count < 3 || $count != [llength $ys]} {
+        error "a line fit needs three or more x, y pairs"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$count * $sxx - $sx * $sx}]
+    if {$denominator == 0} {
+        error "a line fit needs two or more distinct x values"
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / $denominator}]
+    return [list $slope [expr {($sy - $slope * $sx) / $count}]]
+}
+
+# Largest distance from the least-squares line, in percent of full scale.
+proc measure::inl_percent {charges heights full_scale} {
+    if {$full_scale <= 0} {
+        error "full scale must be positive"
+    }
+    lassign [line_fit $charges $heights] slope intercept
+    set worst 0.0
+    foreach x $charges y $heights {
+        set residual [expr {abs($y - ($slope * $x + $intercept))}]
+        if {$residual > $worst} { set worst $residual }
+    }
+    return [expr {100.0 * $worst / $full_scale}]
+}
+
+# Gain and pedestal from two lone pulses of different charge.
+proc measure::gain_pedestal {charge_a held_a charge_b held_b} {
+    if {$charge_a == $charge_b} {
+        error "the two pulses must differ in charge"
+    }
+    set gain [expr {($held_b - $held_a) / double($charge_b - $charge_a)}]
+    if {$gain <= 0} {
+        error "gain $gain is not positive"
+    }
+    return [list $gain [expr {$held_a - $gain * $charge_a}]]
+}
+
+# Pile-up error in photo-electrons: the train's held value against the
+# lone pulse's, in units of the gain.
+proc measure::pileup_error {train lone gain} {
+    if {$gain <= 0} {
+        error "gain $gain is not positive"
+    }
+    return [expr {abs($train - $lone) / $gain}]
+}

@@ -1,0 +1,133 @@
+* shipeak charge-sensitive preamplifier
+* ------------------------------------------------------------------------
+* csa.spice   charge-sensitive preamplifier, two ranges
+* ------------------------------------------------------------------------
+
+.subckt csa vdd vss in out vcm range ib
+
+* ---------------------------------------------------------------- bias
+XMnref  ib    ib    vss   vss   sky130_fd_pr__nfet_01v8     w=16   l=4    ad=4.64  as=4.64  pd=32.58  ps=32.58
+XMntail ntail ib    vss   vss   sky130_fd_pr__nfet_01v8     w=32   l=4    ad=9.28  as=9.28  pd=64.58  ps=64.58
+XMpdt   ntail ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=10   l=1    ad=2.90  as=2.90  pd=20.58  ps=20.58
+XMnpc   npc   ib    vss   vss   sky130_fd_pr__nfet_01v8     w=16   l=4    ad=4.64  as=4.64  pd=32.58  ps=32.58
+XMpdc   npc   npc   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMpnc   nnc   ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=5    l=1    ad=1.45  as=1.45  pd=10.58  ps=10.58
+XMndc   nnc   nnc   vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMpgc   vgc   ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=5    l=1    ad=1.45  as=1.45  pd=10.58  ps=10.58
+XMngc   vgc   vgc   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=80   l=0.5  ad=23.2  as=23.2  pd=160.6  ps=160.6
+
+* bias decoupling, referred to the rail each gate belongs to
+XCtail  vdd   ntail             sky130_fd_pr__cap_mim_m3_1  w=10   l=10
+XCpc    vdd   npc               sky130_fd_pr__cap_mim_m3_1  w=10   l=10
+XCnc    nnc   vss               sky130_fd_pr__cap_mim_m3_1  w=10   l=10
+XCsink  ib    vss               sky130_fd_pr__cap_mim_m3_1  w=10   l=10
+XCgc    vgc   vss               sky130_fd_pr__cap_mim_m3_1  w=10   l=10
+
+* ---------------------------------------------------------------- input pair
+* 2.0 mA tail from 20 uA, pair near weak inversion for gm/Id
+XMtail  tail  ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=1000 l=1    nf=20 ad=290   as=290   pd=2001   ps=2001
+XM1     d1    in    tail  tail  sky130_fd_pr__pfet_01v8_lvt w=7000 l=0.35 nf=140 ad=2030  as=2030  pd=14081  ps=14081
+XM2     d2    vcm   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=7000 l=0.35 nf=140 ad=2030  as=2030  pd=14081  ps=14081
+
+* The pair's own output resistance is only a few kOhm, so each drain is
+* cascoded. Both devices are lvt with the body on the source, so the pair
+* keeps a Vsd near vcm - vgc over the corners.
+XM1c    fold1 vgc   d1    d1    sky130_fd_pr__pfet_01v8_lvt w=2000 l=0.35 nf=40  ad=580   as=580   pd=4024   ps=4024
+XM2c    fold2 vgc   d2    d2    sky130_fd_pr__pfet_01v8_lvt w=2000 l=0.35 nf=40  ad=580   as=580   pd=4024   ps=4024
+
+* ---------------------------------------------------------------- vcm decoupling
+* The reference filter alone is comparable to the 20 pF gate of XM2, which
+* lets the vcm node move with the tail and nearly doubles the output noise.
+* Twelve local units hold vcm at the pair.
+XCcm1    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm2    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm3    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm4    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm5    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm6    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm7    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm8    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm9    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm10   vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm11   vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm12   vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+
+* ---------------------------------------------------------------- folded cascode
+* Sinks of 1.1 mA each, long and wide for a Vdsat near 0.14 V at a Vds
+* of 0.27 to 0.30 V, so the output can still fall to 0.35 V.
+XMsink1 fold1 ib    vss   vss   sky130_fd_pr__nfet_01v8     w=1760 l=4    nf=40 ad=510.4 as=510.4 pd=3543.2 ps=3543.2
+XMsink2 fold2 ib    vss   vss   sky130_fd_pr__nfet_01v8     w=1760 l=4    nf=40 ad=510.4 as=510.4 pd=3543.2 ps=3543.2
+XMnc1   oo    nnc   fold1 vss   sky130_fd_pr__nfet_01v8     w=120  l=1.5  nf=6  ad=34.8  as=34.8  pd=243.5  ps=243.5
+XMnc2   mir   nnc   fold2 vss   sky130_fd_pr__nfet_01v8     w=120  l=1.5  nf=6  ad=34.8  as=34.8  pd=243.5  ps=243.5
+XMpc1   oo    npc   top1  vdd   sky130_fd_pr__pfet_01v8     w=40   l=0.5  nf=2  ad=11.6  as=11.6  pd=81.2   ps=81.2
+XMpc2   mir   npc   top2  vdd   sky130_fd_pr__pfet_01v8     w=40   l=0.5  nf=2  ad=11.6  as=11.6  pd=81.2   ps=81.2
+XMtop1  top1  mir   vdd   vdd   sky130_fd_pr__pfet_01v8     w=160  l=0.5  nf=8  ad=46.4  as=46.4  pd=324.6  ps=324.6
+XMtop2  top2  mir   vdd   vdd   sky130_fd_pr__pfet_01v8     w=160  l=0.5  nf=8  ad=46.4  as=46.4  pd=324.6  ps=324.6
+
+* Zero-volt probe between the amplifier and the output net, where the
+* stability bench breaks the loop.
+Vloop   oo    out   0
+
+* ---------------------------------------------------------------- feedback, high range
+XCf0a   in    out               sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XCf0b   in    out               sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XCf0c   in    out               sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XRf0    in    out   vss         sky130_fd_pr__res_high_po   w=1    l=383
+
+* ---------------------------------------------------------------- range units
+* Each unit keeps its input plate on the virtual ground and is switched at
+* its output end, so an open unit only adds input capacitance.
+XCf1a   in    x1                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XCf1b   in    x1                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XCf1c   in    x1                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XRf1    in    x1    vss         sky130_fd_pr__res_high_po   w=1    l=383
+XMs1    x1    gsw   out   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
+
+XCf2a   in    x2                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XCf2b   in    x2                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XCf2c   in    x2                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XRf2    in    x2    vss         sky130_fd_pr__res_high_po   w=1    l=383
+XMs2    x2    gsw   out   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
+
+XCf3a   in    x3                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XCf3b   in    x3                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XCf3c   in    x3                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XRf3    in    x3    vss         sky130_fd_pr__res_high_po   w=1    l=383
+XMs3    x3    gsw   out   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
+
+XCf4a   in    x4                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XCf4b   in    x4                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XCf4c   in    x4                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XRf4    in    x4    vss         sky130_fd_pr__res_high_po   w=1    l=383
+XMs4    x4    gsw   out   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
+
+XCf5a   in    x5                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XCf5b   in    x5                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XCf5c   in    x5                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XRf5    in    x5    vss         sky130_fd_pr__res_high_po   w=1    l=383
+XMs5    x5    gsw   out   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
+
+XCf6a   in    x6                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XCf6b   in    x6                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XCf6c   in    x6                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XRf6    in    x6    vss         sky130_fd_pr__res_high_po   w=1    l=383
+XMs6    x6    gsw   out   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
+
+XCf7a   in    x7                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XCf7b   in    x7                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XCf7c   in    x7                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XRf7    in    x7    vss         sky130_fd_pr__res_high_po   w=1    l=383
+XMs7    x7    gsw   out   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
+
+* ---------------------------------------------------------------- range logic
+XMri_p  rangeb range vdd  vdd   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMri_n  rangeb range vss  vss   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58   ps=1.58
+XMrd_p  gsw   rangeb vdd  vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMrd_n  gsw   rangeb vss  vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* ---------------------------------------------------------------- wiring
+Cwin    in    vss   50f
+Cwout   out   vss   20f
+Cwgsw   gsw   vss   20f
+
+.ends csa

@@ -1,0 +1,46 @@
+* shipeak CR-RC shaper
+* ------------------------------------------------------------------------
+* shaper.spice   inverting CR-RC shaper with pole-zero cancellation
+* ------------------------------------------------------------------------
+
+.subckt shaper vdd vss in out vsh ib
+
+* ---------------------------------------------------------------- bias
+XMnref  ib    ib    vss   vss   sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMnp    pb    ib    vss   vss   sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMpd    pb    pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=4    l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+* The PMOS gates are held to vdd so that supply ripple leaves their Vsg alone.
+XCpb    vdd   pb                sky130_fd_pr__cap_mim_m3_1  w=10   l=10
+
+* ---------------------------------------------------------------- input stage
+XMtail  tail  pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58
+XM1     n1    sum   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=20   l=0.5  ad=5.80  as=5.80  pd=40.58  ps=40.58
+XM2     n2    vsh   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=20   l=0.5  ad=5.80  as=5.80  pd=40.58  ps=40.58
+XM3     n1    n1    vss   vss   sky130_fd_pr__nfet_01v8     w=7.5  l=1    ad=2.18  as=2.18  pd=16.08  ps=16.08
+XM4     n2    n1    vss   vss   sky130_fd_pr__nfet_01v8     w=7.5  l=1    ad=2.18  as=2.18  pd=16.08  ps=16.08
+
+* ---------------------------------------------------------------- output stage
+* Wide sink for a Vdsat near 0.14 V, so the output still reaches 0.2 V.
+XM5     oo    n2    vss   vss   sky130_fd_pr__nfet_01v8     w=90   l=1    nf=6  ad=26.1  as=26.1  pd=183.5  ps=183.5
+XM6     oo    pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=48   l=1    nf=4  ad=13.9  as=13.9  pd=98.3   ps=98.3
+XCc     n2    cz                sky130_fd_pr__cap_mim_m3_1  w=16   l=16
+XRz     cz    oo    vss         sky130_fd_pr__res_high_po   w=1    l=6
+
+* Zero-volt probe between the amplifier and the output net, where the
+* stability bench breaks the loop.
+Vloop   oo    out   0
+
+* ---------------------------------------------------------------- CR-RC network
+* Rpz Cd equals the preamplifier's Rf Cf (500 ns), which cancels its tail.
+XRs     in    nd    vss         sky130_fd_pr__res_high_po   w=0.35 l=110.7
+XCd     nd    sum               sky130_fd_pr__cap_mim_m3_1  w=15.73 l=15.73
+XRpz    nd    sum   vss         sky130_fd_pr__res_high_po   w=0.35 l=1004
+XRf     sum   out   vss         sky130_fd_pr__res_high_po   w=0.35 l=714
+XCf     sum   out               sky130_fd_pr__cap_mim_m3_1  w=5.9  l=5.9
+
+* ---------------------------------------------------------------- wiring
+Cwsum   sum   vss   5f
+Cwout   out   vss   20f
+
+.ends shaper

@@ -1,0 +1,255 @@
+# ------------------------------------------------------------------------
+# measure.test   tests of the bench measurements
+# ------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts measure.tcl]
+set cases [file join $here cases]
+set post [file join $here .. scripts bench_post.tcl]
+
+proc near {a b {tolerance 1e-9}} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# ---------------------------------------------------------------- waveform files
+test read-clean {columns by name, scale as time} -body {
+    set waves [measure::read_waves [file join $cases waves_clean.dat]]
+    list [dict get $waves time] [dict get $waves v(trig)]
+} -result {{0 1e-9 2e-9} {0 0.9 1.8}}
+
+test read-missing {a missing file fails} -body {
+    measure::read_waves [file join $cases no_such_file.dat]
+} -returnCodes error -match glob -result {*missing*}
+
+test read-garbled {a field that is no number fails} -body {
+    measure::read_waves [file join $cases waves_garbled.dat]
+} -returnCodes error -match glob -result {*is not a number*}
+
+test read-ragged {a short row fails} -body {
+    measure::read_waves [file join $cases waves_ragged.dat]
+} -returnCodes error -match glob -result {*fields, expected*}
+
+test read-backwards {time running backwards fails} -body {
+    measure::read_waves [file join $cases waves_backwards.dat]
+} -returnCodes error -match glob -result {*backwards*}
+
+test read-empty {a header alone fails} -body {
+    measure::read_waves [file join $cases waves_header_only.dat]
+} -returnCodes error -match glob -result {*no samples*}
+
+test wave-unknown {an absent vector fails} -body {
+    measure::wave [dict create time {0 1}] v(hold)
+} -returnCodes error -match glob -result {*no vector*}
+
+# ---------------------------------------------------------------- point measures
+set ramp_t {0 1 2 3 4}
+set triangle {0 1 0 1 0}
+
+test crossing-rise {interpolated rising crossing} -body {
+    near [measure::crossing {0 1} {0 1} 0.25 rise] 0.25
+} -result 1
+
+test crossing-fall {a falling crossing is not taken for a rising one} -body {
+    list [measure::crossing $ramp_t $triangle 0.5 fall] \
+         [measure::crossing $ramp_t $triangle 0.5 rise 0 2]
+} -result {1.5 2.5}
+
+test crossing-after {crossings before the start time are skipped} -body {
+    measure::crossing $ramp_t $triangle 0.5 rise 1
+} -result 2.5
+
+test crossing-none {no crossing fails} -body {
+    measure::crossing {0 1} {0 1} 0.5 fall
+} -returnCodes error -match glob -result {no fall crossing*}
+
+test crossing-direction {an unknown direction fails} -body {
+    measure::crossing {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result {direction must be*}
+
+test count-rises {rises counted within the interval} -body {
+    list [measure::count_crossings $ramp_t $triangle 0.5 rise 0 4] \
+         [measure::count_crossings $ramp_t $triangle 0.5 rise 1 4] \
+         [measure::count_crossings $ramp_t $triangle 0.5 fall 0 4]
+} -result {2 1 2}
+
+test value-at {linear interpolation} -body {
+    near [measure::value_at {0 2} {1 3} 0.5] 1.5
+} -result 1
+
+test value-outside {a time outside the run fails} -body {
+    measure::value_at {0 2} {1 3} 3
+} -returnCodes error -match glob -result {*outside the run*}
+
+test extremes-order {largest and smallest, whichever comes first} -body {
+    list [measure::extremes {0 1 2 3 4} {0 0.3 -0.1 0 0} 0 4] \
+         [measure::extremes {0 1 2 3 4} {0 -0.1 0.3 0 0} 0 4]
+} -result {{0.3 -0.1} {0.3 -0.1}}
+
+test extremes-ends {interpolated ends count} -body {
+    measure::extremes {0 2} {0 2} 0.5 1.5
+} -result {1.5 0.5}
+
+test average-ramp {a ramp averages to its middle, not its end} -body {
+    list [near [measure::average {0 1 2} {0 1 2} 0 2] 1.0] \
+         [near [measure::average {0 1 2} {2 2 2} 0.5 1.5] 2.0]
+} -result {1 1}
+
+test average-empty {an empty interval fails} -body {
+    measure::average {0 1} {0 1} 1 1
+} -returnCodes error -match glob -result {empty averaging*}
+
+# ---------------------------------------------------------------- figures
+set charges {1 2 4 6 8 10 12.5}
+set straight [lmap q $charges {expr {0.25 + 0.04 * $q}}]
+
+test fit-line {slope and intercept of an exact line} -body {
+    lassign [measure::line_fit $charges $straight] slope intercept
+    list [near $slope 0.04] [near $intercept 0.25]
+} -result {1 1}
+
+test fit-short {two points are too few} -body {
+    measure::line_fit {1 2} {1 2}
+} -returnCodes error -match glob -result {*three or more*}
+
+test inl-straight {an exact line has no INL} -body {
+    near [measure::inl_percent $charges $straight 0.5] 0.0
+} -result 1
+
+test inl-bump-sign {a 5 mV bump reads the same up or down} -body {
+    set up [lreplace $straight 3 3 [expr {[lindex $straight 3] + 0.005}]]
+    set down [lreplace $straight 3 3 [expr {[lindex $straight 3] - 0.005}]]
+    list [near [measure::inl_percent $charges $up 0.5] 0.856713 1e-5] \
+         [near [measure::inl_percent $charges $down 0.5] 0.856713 1e-5]
+} -result {1 1}
+
+test inl-worst-both-orders {the larger of two unequal errors wins in either order} -body {
+    set first [lreplace $straight 1 1 [expr {[lindex $straight 1] + 0.003}]]
+    set first [lreplace $first 5 5 [expr {[lindex $first 5] - 0.006}]]
+    set second [lreplace $straight 1 1 [expr {[lindex $straight 1] - 0.006}]]
+    set second [lreplace $second 5 5 [expr {[lindex $second 5] + 0.003}]]
+    list [near [measure::inl_percent $charges $first 0.5] 0.863928 1e-5] \
+         [near [measure::inl_percent $charges $second 0.5] 0.825451 1e-5]
+} -result {1 1}
+
+test inl-full-scale {full scale must be positive} -body {
+    measure::inl_percent $charges $straight 0
+} -returnCodes error -match glob -result {full scale*}
+
+test gain-pedestal {gain and pedestal from 1 and 3 p.e., in either order} -body {
+    lassign [measure::gain_pedestal 1 0.29 3 0.37] gain pedestal
+    lassign [measure::gain_pedestal 3 0.37 1 0.29] gain2 pedestal2
+    list [near $gain 0.04] [near $pedestal 0.25] [near $gain2 0.04] [near $pedestal2 0.25]
+} -result {1 1 1 1}
+
+test gain-sign {a falling output is no gain} -body {
+    measure::gain_pedestal 1 0.37 3 0.29
+} -returnCodes error -match glob -result {*not positive*}
+
+test gain-same-charge {two equal charges fail} -body {
+    measure::gain_pedestal 3 0.3 3 0.37
+} -returnCodes error -match glob -result {*differ in charge*}
+
+test pileup-both-orders {a high or low train reads as the same error} -body {
+    list [near [measure::pileup_error 0.374 0.370 0.04] 0.1] \
+         [near [measure::pileup_error 0.370 0.374 0.04] 0.1] \
+         [near [measure::pileup_error 0.378 0.370 0.04] 0.2]
+} -result {1 1 1}
+
+# ---------------------------------------------------------------- events
+# A channel event drawn by hand: pulse at 40 ns, trigger at 45 ns, hold
+# edge at 349.5 ns, valid at 549.5 ns, all moved later by delay. The shaper
+# rises 40 mV from 0.25 V and the hold node 42 mV from 0.26 V, so the peak
+# error is +2 mV and the held output 0.3 V.
+proc synthetic_event {{delay 0}} {
+    set times [list 0 {*}[lmap time {40e-9 50e-9 150e-9 349e-9 350e-9 351e-9 549e-9 550e-9 560e-9 600e-9} {
+        expr {$time + $delay}
+    }]]
+    set supply {1.8    1.8    1.8    1.8    1.8    1.8    1.8    1.8    1.8    1.8    1.8}
+    set trig   {0      0      1.8    1.8    0      0      0      0      0      0      0}
+    set charge {1.8    1.8    1.8    1.8    1.8    0      0      0      0      0      0}
+    set valid  {0      0      0      0      0      0      0      0      1.8    1.8    1.8}
+    set shaper {0.25   0.25   0.27   0.29   0.25   0.25   0.25   0.25   0.25   0.25   0.25}
+    set node   {0.26   0.26   0.28   0.302  0.302  0.302  0.302  0.302  0.302  0.302  0.302}
+    set out    {0.25   0.25   0.25   0.25   0.25   0.25   0.25   0.3    0.3    0.3    0.3}
+    return [dict create time $times v(vdd_dc) $supply v(trig) $trig v(xdut.charge) $charge \
+        v(valid) $valid v(xdut.sh) $shaper v(xdut.hold) $node v(out) $out]
+}
+
+test event-edges {trigger, hold and valid edges of a drawn event} -body {
+    set event [measure::event [synthetic_event] 40e-9]
+    list [near [dict get $event trigger] 45e-9 1e-12] \
+         [near [dict get $event hold_edge] 349.5e-9 1e-12] \
+         [near [dict get $event valid_edge] 549.5e-9 1e-12] \
+         [near [dict get $event held] 0.3 1e-9] \
+         [near [dict get $event peak_error] 0.002 1e-9]
+} -result {1 1 1 1 1}
+
+test event-no-trigger {an event with no trigger fails} -body {
+    measure::event [synthetic_event] 200e-9
+} -returnCodes error -match glob -result {no rise crossing*}
+
+# ---------------------------------------------------------------- bench post
+# Writes two drawn events, 1 and 3 p.e., as the channel deck would.
+proc write_event {path held_value} {
+    set waves [synthetic_event 180e-9]
+    set file [open $path w]
+    puts $file "time v(vdd_dc) v(trig) v(xdut.charge) v(valid) v(xdut.sh) v(xdut.hold) v(out)"
+    set columns [lmap name {time v(vdd_dc) v(trig) v(xdut.charge) v(valid) v(xdut.sh) v(xdut.hold) v(out)} {
+        dict get $waves $name
+    }]
+    for {set i 0} {$i < [llength [lindex $columns 0]]} {incr i} {
+        set row [lmap column $columns {lindex $column $i}]
+        if {$i >= 7} { lset row 7 $held_value }
+        puts $file [join $row " "]
+    }
+    close $file
+}
+
+proc run_post {bench directory} {
+    set ::env(SIGNOFF_DIR) $directory
+    catch {exec tclsh $::post $bench 2>@1} output options
+    return [list [dict get $options -code] $output]
+}
+
+test post-channel {gain and pedestal from two drawn events} -setup {
+    set directory [makeDirectory post_channel]
+    write_event [file join $directory ch_1pe.dat] 0.29
+    write_event [file join $directory ch_3pe.dat] 0.37
+} -body {
+    lassign [run_post channel $directory] code output
+    list $code [regexp {gain_mv_pe = 40\n} $output] [regexp {pedestal_mv = 250\n} $output] \
+        [regexp {peak_error_1pe_mv = 2\n} $output] [regexp {hold_delay_ns = 304.5\n} $output]
+} -cleanup {
+    removeDirectory post_channel
+} -result {0 1 1 1 1}
+
+test post-missing {a missing waveform fails the post script} -setup {
+    set directory [makeDirectory post_missing]
+    write_event [file join $directory ch_1pe.dat] 0.29
+} -body {
+    lassign [run_post channel $directory] code output
+    list $code [string match {*ch_3pe.dat is missing*} $output]
+} -cleanup {
+    removeDirectory post_missing
+} -result {1 1}
+
+test post-unknown {an unknown bench fails} -body {
+    lindex [run_post nokit [pwd]] 0
+} -result 1
+
+test post-settings-garbled {an unreadable settings line fails} -setup {
+    set directory [makeDirectory post_settings]
+    file copy [file join $cases settings_garbled.txt] [file join $directory settings.txt]
+    write_event [file join $directory rm_lone.dat] 0.29
+    write_event [file join $directory rm_after.dat] 0.29
+} -body {
+    lassign [run_post rearm $directory] code output
+    list $code [string match {*unreadable line*} $output]
+} -cleanup {
+    removeDirectory post_settings
+} -result {1 1}
+
+cleanupTests
