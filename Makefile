@@ -8,8 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= channel
 CORNER  ?= tt
 
-SC_HD_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-SC_HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+export PDK_ROOT
 
 .PHONY: all sequencer bench tests test clean
 
@@ -21,12 +20,12 @@ all: sequencer
 # ---------------------------------------------------------------- sequencer
 sequencer: build/sequencer.spice
 
-build/sequencer_syn.v: rtl/sequencer.sv scripts/synth.ys
+build/sequencer_syn.v: rtl/sequencer.sv scripts/synth.tcl
 	mkdir -p build
-	TMPDIR=/tmp SC_HD_LIB=$(SC_HD_LIB) yosys -q -l build/synth.log -s scripts/synth.ys
+	TMPDIR=/tmp yosys -q -l build/synth.log -c scripts/synth.tcl
 
 build/sequencer.spice: build/sequencer_syn.v scripts/netlist2spice.tcl
-	tclsh scripts/netlist2spice.tcl build/sequencer_syn.v $(SC_HD_SPICE) $@
+	tclsh scripts/netlist2spice.tcl build/sequencer_syn.v $@
 
 # ---------------------------------------------------------------- benches
 # One bench at one corner while designing: make bench BENCH=droop CORNER=ff_hot

@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------
 
 .include bench/fixture.spice
-.save i(vsupply) v(vdd_dc) v(trig) v(xdut.charge) v(valid) v(xdut.sh) v(xdut.hold) v(out)
+.save i(vsupply) v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.sh)
 
 .control
 set wr_singlescale
@@ -20,6 +20,6 @@ alterparam code = 30
 alterparam npe1 = 3
 reset
 tran 0.5n 3.3u 0 0.5n
-wrdata pw_3pe.dat v(vdd_dc) i(vsupply)
+wrdata pw_3pe.dat v(vdd_dc) i(vsupply) v(trig) v(xdut.charge) v(xdut.clear) v(valid)
 .endc
 .end

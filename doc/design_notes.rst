@@ -111,3 +111,103 @@ w = 16 µm, which brought the lag to 39 mV.
 The output buffer passed 4 mVpp of a 100 mVpp supply ripple, mostly
 through the drain junction of its load PMOS into the 2 pF sample
 capacitor. Shorter and fewer load units halved it.
+
+3. Bias, discriminator and sequencer
+====================================
+
+3.1 Bias reference in triode
+----------------------------
+
+A long pfet_01v8 mirror of 4/4 µm needed 1.57 V of source-gate voltage
+at 10 µA, because the device's threshold is near 1.0 V. The reference
+device went into triode and the ibias pin sat at 25 mV. The mirrors and
+their cascodes are pfet_01v8_lvt.
+
+3.2 Hysteresis lost at ff_hot
+-----------------------------
+
+With 2/1 µm and then 6/0.5 µm decision loads the discriminator's
+hysteresis fell to 0 to 5 mV at ff_hot, against 14 mV at tt. The loads'
+high gate-source voltage pushed the lvt pair toward triode, and the
+output conductance of short loads ate the positive feedback. The loads
+are wider and at least 0.7 µm long, and the pair is 20/1 µm.
+
+3.3 Hysteresis steep in the load ratio
+--------------------------------------
+
+At ff_hot a cross-coupled to diode ratio of 1.12 gave 8 mV of hysteresis
+and 1.2 gave 23 mV. The ratio is 1.14 (12 to 17.5 mV over the corners).
+Mismatch moves the ratio, and no mismatch run of the discriminator has
+been made yet.
+
+3.4 Slow discriminator with long loads
+--------------------------------------
+
+With 1 µm long loads the delay at 10 mV overdrive was 22 ns, because the
+off-side node fell to about 0.1 V and had to recharge a large gate
+capacitance. Loads of 0.7 µm brought it to 13 ns.
+
+3.5 Synthesis check on black-box cells
+--------------------------------------
+
+Yosys `check -assert` reported nets used but not driven, because the kit
+cells were black boxes without pin directions. The Liberty file is now
+read with `read_liberty -lib` before the design.
+
+3.6 Isolation cells in the mapped netlist
+-----------------------------------------
+
+abc mapped some gates to lpflow isolation cells, which have extra supply
+pins. Both dfflibmap and abc now exclude `sky130_fd_sc_hd__lpflow_*`.
+
+4. Channel
+==========
+
+4.1 First pulse inside the power-up RESET
+-----------------------------------------
+
+The first channel runs placed the pulse 70 ns after rst_n rose. The
+sequencer stays in RESET for 16 cycles after rst_n, so the trigger was
+ignored and the window opened late. The benches now release rst_n at
+5 ns and place the first pulse at 220 ns, 50 ns after RESET ends.
+
+4.2 False operating point with device bypass
+--------------------------------------------
+
+ngspice's device bypass cut a fifth of the run time, but with it the
+operating point put the preamplifier output at 0.10 V and the shaper at
+0.90 V, a state from which the channel never recovered. Bypass is not
+used. A second stable state of the preamplifier at power-up is not ruled
+out by this, and the power-up transient stands in signoff/pending.
+
+4.3 Second event on the tail of the first
+-----------------------------------------
+
+Starting RESET early with a reset pulse puts the re-arm about 900 ns
+after a 12.5 p.e. pulse, when the shaper is still 8 mV above its
+baseline. The 1 p.e. that follows then reads 2.2 mV above a lone one
+although the detector has recovered, because it rightly holds the peak
+of the pulse on the tail. Second events are therefore judged by the gap
+between the hold node and the shaper's own peak in the window, against
+the same gap of a lone pulse.
+
+4.4 Run time of the whole channel
+---------------------------------
+
+A 0.76 µs run of the channel took 130 s with the sequencer's gates and
+5 s with the sequencer replaced by fixed sources. The sequencer's 1262
+transistors switch at every clock edge and set the run time, so the
+whole-channel decks are kept short: the first pulse at 220 ns, the hold
+code at 30 (300 ns), and the reading taken just after valid.
+
+4.5 Counter racing through on a slow clock edge
+-----------------------------------------------
+
+With the sequencer's gates driven straight from the 1 ns clock edge, the
+hold edge came 60 ns late in one run and never in another, valid rose
+160 ns after the hold edge instead of 200 ns, and the HOLD counter was
+seen stepping from 7 to 10. The clock inverters of the 19 flip-flops
+switched far enough apart on the slow edge for a counter bit to race
+through the next stage. The Icarus bench of the same netlist, which has
+no edge rates, showed nothing. Synthesis now places a clkbuf_8 on clk
+(and on trig), as the clock tree of the laid-out block will.

@@ -28,35 +28,42 @@ proc post_channel {} {
     figure gain_mv_pe        [expr {1e3 * $gain}]
     figure pedestal_mv       [expr {1e3 * $pedestal}]
     figure held_1pe_mv       [expr {1e3 * [dict get $one held]}]
+    figure held_3pe_mv       [expr {1e3 * [dict get $three held]}]
     figure peak_error_1pe_mv [expr {1e3 * abs([dict get $one peak_error])}]
     figure hold_delay_ns     [expr {1e9 * ([dict get $one hold_edge] - [dict get $one trigger])}]
     figure valid_delay_ns    [expr {1e9 * ([dict get $one valid_edge] - [dict get $one hold_edge])}]
 }
 
-# The second 1 p.e. pulse of each long run is placed from the logic's own
-# timing (hold code, 250 cycles of HOLD, 16 of RESET), so the real gap is
-# printed beside the error.
+# Second events are judged by the detector's gap between the hold node
+# and the shaper's own peak, against the same gap of a lone pulse, so the
+# tail of the earlier pulse, which the channel rightly holds, is no error.
+# The real distance of the second pulse from the re-arm is printed too.
 proc post_rearm {} {
     set second_pulse [setting rearm_second]
     set ignored_pulse [setting ignored_pulse]
     set last_pulse [setting ignored_second]
-    set lone [held rm_lone $::first_pulse]
+    set lone [measure::event [load rm_lone] $::first_pulse]
+
     set after_event [load rm_after]
     set first [measure::event $after_event $::first_pulse]
+    set second [measure::event $after_event $second_pulse]
     set times [measure::wave $after_event time]
     set half [expr {[lindex [measure::wave $after_event v(vdd_dc)] 0] / 2.0}]
     set rearm [measure::crossing $times [measure::wave $after_event v(xdut.clear)] $half fall \
         [dict get $first hold_edge]]
-    figure rearm_gap_ns   [expr {1e9 * ($second_pulse - $rearm)}]
-    figure rearm_error_mv [expr {1e3 * abs([held rm_after $second_pulse] - $lone)}]
+    figure rearm_gap_ns    [expr {1e9 * ($second_pulse - $rearm)}]
+    figure rearm_error_mv  [expr {1e3 * abs([dict get $second peak_gap] - [dict get $lone peak_gap])}]
+    figure rearm_shift_mv  [expr {1e3 * ([dict get $second held] - [dict get $lone held])}]
 
     set ignored [load rm_ignored]
-    set half [expr {[lindex [measure::wave $ignored v(vdd_dc)] 0] / 2.0}]
     set times [measure::wave $ignored time]
+    set half [expr {[lindex [measure::wave $ignored v(vdd_dc)] 0] / 2.0}]
     set clear [measure::wave $ignored v(xdut.clear)]
     set ignored_trigger [measure::crossing $times [measure::wave $ignored v(trig)] $half rise $ignored_pulse]
-    figure ignored_in_reset [expr {[measure::value_at $times $clear $ignored_trigger] > $half}]
-    figure ignored_error_mv [expr {1e3 * abs([held rm_ignored $last_pulse] - $lone)}]
+    set last [measure::event $ignored $last_pulse]
+    figure ignored_in_reset  [expr {[measure::value_at $times $clear $ignored_trigger] > $half}]
+    figure ignored_error_mv  [expr {1e3 * abs([dict get $last peak_gap] - [dict get $lone peak_gap])}]
+    figure ignored_shift_mv  [expr {1e3 * ([dict get $last held] - [dict get $lone held])}]
 }
 
 proc post_pileup {} {
@@ -114,12 +121,23 @@ proc post_ripple {phases} {
         $half rise [setting tail_armed] [lindex $times end]]
 }
 
+# The run covers one whole event, so it also times HOLD and RESET from the
+# hold edge to the clear edges.
 proc post_power {} {
     set waves [load pw_3pe]
     set times [measure::wave $waves time]
     set current [measure::average $times [measure::wave $waves i(vsupply)] 50e-9 [lindex $times end]]
     set supply [lindex [measure::wave $waves v(vdd_dc)] 0]
     figure power_mw [expr {-1e3 * $current * $supply}]
+
+    set half [expr {$supply / 2.0}]
+    set trigger [measure::crossing $times [measure::wave $waves v(trig)] $half rise $::first_pulse]
+    set hold_edge [measure::crossing $times [measure::wave $waves v(xdut.charge)] $half fall $trigger]
+    set clear [measure::wave $waves v(xdut.clear)]
+    set reset_start [measure::crossing $times $clear $half rise $hold_edge]
+    set reset_end [measure::crossing $times $clear $half fall $reset_start]
+    figure hold_length_ns  [expr {1e9 * ($reset_start - $hold_edge)}]
+    figure reset_length_ns [expr {1e9 * ($reset_end - $reset_start)}]
 }
 
 # Times that a deck chose at run time, written as "name value" lines to

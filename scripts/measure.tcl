@@ -166,8 +166,11 @@ proc measure::average {times values from to} {
 
 # ---------------------------------------------------------------- events
 # One event of the channel: trigger, hold edge and valid edge, the held
-# output read after valid, and the peak-detector error against the
-# shaper's own peak, both taken from their levels just before the pulse.
+# output read after valid, and two views of the detector. peak_error is
+# the hold node's rise against the shaper's own rise, both from their
+# levels just before the pulse. peak_gap is the hold node at the hold edge
+# less the shaper's largest value in the window, which holds on the tail
+# of an earlier pulse too.
 proc measure::event {waves pulse_time {read_delay 5e-9}} {
     set times [wave $waves time]
     set half [expr {[lindex [wave $waves v(vdd_dc)] 0] / 2.0}]
@@ -179,14 +182,15 @@ proc measure::event {waves pulse_time {read_delay 5e-9}} {
     set before [expr {$pulse_time - 1e-9}]
     set shaper_peak [lindex [extremes $times $shaper $pulse_time $hold_edge] 0]
     set shaper_rise [expr {$shaper_peak - [value_at $times $shaper $before]}]
-    set hold_rise [expr {[value_at $times $node [expr {$hold_edge - 1e-9}]]
-                         - [value_at $times $node $before]}]
+    set hold_end [value_at $times $node [expr {$hold_edge - 1e-9}]]
+    set hold_rise [expr {$hold_end - [value_at $times $node $before]}]
     return [dict create \
         trigger    $trigger \
         hold_edge  $hold_edge \
         valid_edge $valid_edge \
         held       [value_at $times [wave $waves v(out)] [expr {$valid_edge + $read_delay}]] \
-        peak_error [expr {$hold_rise - $shaper_rise}]]
+        peak_error [expr {$hold_rise - $shaper_rise}] \
+        peak_gap   [expr {$hold_end - $shaper_peak}]]
 }
 
 # ---------------------------------------------------------------- figures

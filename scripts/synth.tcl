@@ -22,6 +22,11 @@ yosys synth -top sequencer -flatten
 yosys dfflibmap -liberty $liberty {*}$avoid
 yosys abc -liberty $liberty {*}$avoid
 yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+# Clock buffers stand in for the clock tree until the block is laid out.
+# The 1 ns clock edge reaches 19 flip-flops unbuffered otherwise, and their
+# clock inverters switch far enough apart for the counter to race through.
+yosys setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK
+yosys clkbufmap -buf sky130_fd_sc_hd__clkbuf_8 X:A
 yosys opt_clean -purge
 
 # ---------------------------------------------------------------- output

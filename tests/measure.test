@@ -184,8 +184,9 @@ test event-edges {trigger, hold and valid edges of a drawn event} -body {
          [near [dict get $event hold_edge] 349.5e-9 1e-12] \
          [near [dict get $event valid_edge] 549.5e-9 1e-12] \
          [near [dict get $event held] 0.3 1e-9] \
-         [near [dict get $event peak_error] 0.002 1e-9]
-} -result {1 1 1 1 1}
+         [near [dict get $event peak_error] 0.002 1e-9] \
+         [near [dict get $event peak_gap] 0.012 1e-9]
+} -result {1 1 1 1 1 1}
 
 test event-no-trigger {an event with no trigger fails} -body {
     measure::event [synthetic_event] 200e-9
@@ -225,6 +226,35 @@ test post-channel {gain and pedestal from two drawn events} -setup {
 } -cleanup {
     removeDirectory post_channel
 } -result {0 1 1 1 1}
+
+# One event of the power bench drawn by hand: 2 mA from 1.8 V, hold edge
+# at 500 ns, RESET from 3000 ns to 3160 ns.
+test post-power {power, HOLD and RESET lengths of a drawn event} -setup {
+    set directory [makeDirectory post_power]
+    set file [open [file join $directory pw_3pe.dat] w]
+    puts $file "time v(vdd_dc) i(vsupply) v(trig) v(xdut.charge) v(xdut.clear) v(valid)"
+    foreach row {
+        {0        1.8 -2e-3 0   1.8 1.8 0}
+        {240e-9   1.8 -2e-3 0   1.8 0   0}
+        {250e-9   1.8 -2e-3 1.8 1.8 0   0}
+        {499e-9   1.8 -2e-3 1.8 1.8 0   0}
+        {501e-9   1.8 -2e-3 1.8 0   0   0}
+        {2999e-9  1.8 -2e-3 0   0   0   1.8}
+        {3001e-9  1.8 -2e-3 0   1.8 1.8 0}
+        {3159e-9  1.8 -2e-3 0   1.8 1.8 0}
+        {3161e-9  1.8 -2e-3 0   1.8 0   0}
+        {3300e-9  1.8 -2e-3 0   1.8 0   0}
+    } {
+        puts $file [join $row " "]
+    }
+    close $file
+} -body {
+    lassign [run_post power $directory] code output
+    list $code [regexp {power_mw = 3.6\n} $output] [regexp {hold_length_ns = 2500\n} $output] \
+        [regexp {reset_length_ns = 160$} $output]
+} -cleanup {
+    removeDirectory post_power
+} -result {0 1 1 1}
 
 test post-missing {a missing waveform fails the post script} -setup {
     set directory [makeDirectory post_missing]

@@ -1,0 +1,104 @@
+=================
+shipeak datasheet
+=================
+
+1. Description
+==============
+
+shipeak is one SiPM read-out channel in SKY130 that holds the largest
+charge pulse of a gated window for the chip's ADC. A charge-sensitive
+preamplifier integrates the SiPM current, a CR-RC shaper of about 50 ns
+forms a pulse whose height is proportional to the charge, and a gated
+peak detector keeps its maximum. The discriminator opens the window, the
+sequencer closes it with the hold edge after a programmed delay, and the
+output buffer drives the ADC's 2 pF sample capacitor. After the hold the
+sequencer resets the detector and re-arms the channel. The technique
+follows the peak-detector mode of the CITIROC read-out (Use of the
+Peak-Detector mode for gain calibration of SiPM sensors with ASIC CITIROC
+read-out, sections 3 and 4), in which the trigger opens the window and a
+delayed hold edge closes it, so that dark counts alone give a spectrum
+from which the SiPM gain is fitted (same document, sections 5 and 6).
+
+The held output rises from a 0.25 V pedestal to 0.75 V, by 40 mV per
+photo-electron (p.e.) in the high range and 5 mV in the low range. The
+channel runs from 1.62 to 1.98 V and 0 to 70 °C, and nothing in it is
+trimmed.
+
+2. Ports
+========
+
+The ports of the subcircuit `shipeak` are listed below in their order.
+
+=============== ========= ====================================================
+Port            Direction Description
+=============== ========= ====================================================
+vdd, vss        supply    1.62 to 1.98 V
+in              input     SiPM anode, DC level 0.70 V, positive charge
+ibias           input     10 µA sunk by the chip's bias generator
+vref            input     1.20 V reference, source impedance up to 1 kΩ
+vth             input     discriminator threshold, absolute
+range           input     0 selects 40 mV/p.e., 1 selects 5 mV/p.e.
+clk             input     100 MHz clock
+rst_n           input     asynchronous reset, active low
+hold_code[7:0]  input     hold-edge delay in 10 ns steps
+out             output    held value, 0.25 V pedestal to 0.75 V
+valid           output    high while out may be converted
+trig            output    discriminator output, for monitoring
+=============== ========= ====================================================
+
+3. Operation
+============
+
+3.1 Sequence
+------------
+
+The sequencer runs on clk, apart from the window flip-flop, which is
+clocked by trig. Its states are listed below.
+
+======= ============================ ====================================== ==========================
+State   Entered on                   Detector                               Leaves after
+======= ============================ ====================================== ==========================
+ARMED   end of RESET                 charge path closed, weak sink on       trig
+WINDOW  trig, after two clock stages charge path closed, sinks off          the hold edge
+HOLD    hold edge                    charge path open, valid after 20 clk   250 cycles (2.5 µs)
+RESET   end of HOLD, rst_n           charge path closed, strong sink on     16 cycles, trig ignored
+======= ============================ ====================================== ==========================
+
+The hold edge falls hold_code × 10 ns after the trigger, plus 0 to 10 ns
+because the trigger is asynchronous to clk. Codes 0 to 2 give the
+synchroniser's minimum of 20 to 30 ns. valid rises 200 ns after the hold
+edge, when the buffer has settled and the window switch's charge
+injection has passed, and falls at the end of HOLD.
+
+3.2 Peak detector
+-----------------
+
+While armed, the detector's loop is linear. The charger conducts the
+weak sink current (10 µA), so the hold node follows the shaper baseline
+and any tail at the speed of the steepest full-scale tail. When trig
+sets the window flip-flop, arm falls within a few nanoseconds and the
+sink is steered from the hold node to the charger output, so the current
+into the hold capacitor does not step. From then on the hold node keeps
+the largest value of the shaper output. At the hold edge the PMOS window
+switch opens the charge path. In RESET a 30 µA sink pulls the hold node
+back to the baseline with the loop closed. No reference level is
+switched onto the hold capacitor.
+
+3.3 Ranges
+----------
+
+The preamplifier's feedback is one unit of 4 pF (cap_mim_m3_1) and
+124 kΩ (res_high_po), so its time constant is 500 ns. range = 1 switches
+in seven more units at their output ends, which gives one-eighth of the
+gain at the same time constant. Each unit is a separate instance, so
+their mismatch averages.
+
+4. Characteristics
+==================
+
+CHARACTERISTICS
+
+5. Blocks
+=========
+
+BLOCKS
