@@ -29,7 +29,7 @@ end
 alterparam code = 200
 alterparam npe1 = 3
 reset
-tran 0.5n 2.47u 0 0.5n
+tran 0.5n 2.53u 0 0.5n
 wrdata pu_lone.dat v(vdd_dc) v(trig) v(xdut.charge) v(valid) v(xdut.sh) v(xdut.hold) v(out)
 
 alterparam npe1 = 1

@@ -211,3 +211,15 @@ switched far enough apart on the slow edge for a counter bit to race
 through the next stage. The Icarus bench of the same netlist, which has
 no edge rates, showed nothing. Synthesis now places a clkbuf_8 on clk
 (and on trig), as the clock tree of the laid-out block will.
+
+4.6 One-hot state lost at ff_hot
+--------------------------------
+
+Yosys' FSM pass recoded the four states one-hot. In the transistor run
+at ff_hot the RESET bit cleared on the edge that should have set the
+ARMED bit, and no state bit was set again, so the sequencer stayed in a
+code with no state, kept clear asserted and ignored every trigger. The
+same netlist ran correctly at tt, and the fault was not traced to one
+gate. Synthesis now keeps the RTL's binary state code (`synth -nofsm`),
+with which the RESET to ARMED edge was checked at ff_hot in a run of the
+sequencer alone.

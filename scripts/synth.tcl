@@ -16,7 +16,10 @@ yosys read_slang rtl/sequencer.sv --top sequencer
 yosys hierarchy -check -top sequencer
 
 # ---------------------------------------------------------------- generic synthesis
-yosys synth -top sequencer -flatten
+# The state keeps the RTL's binary code. The one-hot code that the FSM
+# pass chose lost its state bit on the RESET to ARMED edge at ff_hot in
+# the transistor run, and left the sequencer stuck in a code with no state.
+yosys synth -top sequencer -flatten -nofsm
 
 # ---------------------------------------------------------------- mapping
 yosys dfflibmap -liberty $liberty {*}$avoid
