@@ -101,4 +101,25 @@ CHARACTERISTICS
 5. Blocks
 =========
 
-BLOCKS
+The blocks are listed below, one SPICE subcircuit each in spice/. Every
+bias current is mirrored from the 10 µA taken at ibias, and vcm (0.70 V)
+and vsh (0.43 V) are taps of a res_high_po ladder on vref, each behind
+its own low-pass of 2.4 MΩ and 13.5 pF or 6.7 pF.
+
+========= ================================================================ ==========
+Block     Topology                                                         Current
+========= ================================================================ ==========
+bias      lvt PMOS cascode mirrors, ladder taps with RC filters            60 µA
+csa       lvt PMOS pair (7000/0.35 µm, 1 mA each), cascoded folded          2.2 mA
+          cascode, 4 pF and 124 kΩ feedback, seven switched range units
+shaper    two-stage Miller amplifier, Rs 110 kΩ, Cd 0.5 pF, Rpz 1 MΩ,      0.3 mA
+          Rf2 700 kΩ, Cf2 70 fF, τ = 50 ns
+disc      lvt PMOS pair with cross-coupled loads, second stage, inverters  0.17 mA
+peakdet   lvt PMOS OTA, PMOS charger and cascode window switch, 4 pF MIM,  0.09 mA
+          steered 10 µA weak sink, 30 µA reset sink
+outbuf    unity-gain two-stage Miller amplifier, lvt PMOS input            0.26 mA
+sequencer sky130_fd_sc_hd gates, 19 flip-flops, clock buffers              logic
+========= ================================================================ ==========
+
+The currents are design values at tt. The power row below is the
+measured figure of the whole channel.

@@ -223,3 +223,19 @@ same netlist ran correctly at tt, and the fault was not traced to one
 gate. Synthesis now keeps the RTL's binary state code (`synth -nofsm`),
 with which the RESET to ARMED edge was checked at ff_hot in a run of the
 sequencer alone.
+
+4.7 Sequencer counts wrongly inside the channel (open)
+------------------------------------------------------
+
+With the binary state code, the sequencer alone counted correctly at
+ff_hot (valid 200.0 ns after the hold edge, with the channel decks'
+0.5 ns maximum step), but inside the whole channel the counters still
+went wrong in some runs. At tt the power bench timed RESET at 100 ns
+instead of 160 ns, and the pileup bench's 2 µs window closed after
+595 ns. At ff_hot valid came 180 ns after the hold edge and HOLD lasted
+230 cycles. In the pileup case the window closed two cycles after trig
+fell, which points at the trigger path (trig, its clock buffer and the
+window flip-flop) disturbing the counter, but the cause has not been
+found. The affected rows stand in signoff/pending. The next steps are
+a run with the sequencer's internal nets saved around the failing edge,
+and the netlist of the stock flow with its clock tree and hold repair.
