@@ -96,7 +96,62 @@ their mismatch averages.
 4. Characteristics
 ==================
 
-CHARACTERISTICS
+The characteristics below come from the full sign-off run of the
+schematic netlists (every block hand-written SPICE with estimated wire
+loads, no layout yet), each with the bench that measured it. The
+corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C, slow resistors and
+capacitors) and ff_hot (1.98 V, 70 °C, fast resistors and capacitors).
+A dash marks a bench that is run at tt only, and "open" a figure that is
+missed or not measured at that corner and stands in signoff/pending.
+
+=============================== ============= ======== ======== ======== ==========
+Characteristic                  Limit         tt       ss_cold  ff_hot   Bench
+=============================== ============= ======== ======== ======== ==========
+Gain, high range (mV/p.e.)      36 to 44 (tt) 39.59    39.63    38.21    channel
+Pedestal (mV)                   200 to 300    251.6    250.9    253.6    channel
+INL, high range (%FS)           1             0.26     0.14     0.52     inl_high
+INL, low range (%FS)            1             0.047    0.030    0.092    inl_low
+Range ratio, 3σ of 30 samples   7.52 to 8.48  7.831    7.837    7.787    ratio
+1 p.e. peak over rms noise      15            21.8     26.8     16.9     noise
+Pile-up error (p.e.)            0.1           open     0.041    0.023    pileup
+Droop over 2.5 µs (mV)          2             0.028    0.026    open     droop
+Pedestal shift, ripple (mV)     10            4.08     4.53     4.01     ripple
+Power (mW)                      10 (tt)       5.41     \-       \-       power
+1 p.e. peak error (mV)          2             0.49     0.35     0.56     channel
+Hold edge at code 30 (ns)       300 to 312    301.4    308.2    309.8    channel
+Hold edge to valid (ns)         199 to 202    200.4    200.5    open     channel
+CSA phase margin, high (°)      45            88.5     88.2     88.8     stability
+CSA phase margin, low (°)       45            85.9     85.9     85.9     stability
+Shaper phase margin (°)         45            108.0    108.1    112.0    stability
+Detector phase margin (°)       45            55.2     66.1     63.5     stability
+Buffer phase margin, 2 pF (°)   45            95.9     99.3     92.1     stability
+=============================== ============= ======== ======== ======== ==========
+
+The noise figure is an estimate from a .noise run of the bias block,
+preamplifier and shaper, because ngspice's devices are silent in a
+transient. Every whole-channel figure is read from the held output 5 ns
+after valid rises.
+
+The held output against charge at tt is shown below.
+
+.. image:: figures/inl_high_tt.png
+
+One event of the channel at tt is shown below. The window opens on
+trig, closes 300 ns later (hold code 30), and valid rises 200 ns after
+the hold edge.
+
+.. image:: figures/channel_tt.png
+
+4.1 Known limitations
+---------------------
+
+The sequencer's gate netlist counts wrongly in some whole-channel runs,
+which shortens HOLD and RESET and moves valid. The figures marked open
+in the pile-up, droop and valid rows come from it. At ss_cold the
+discriminator stays high on the tail of a 12.5 p.e. pulse for more than
+900 ns, so a 1 p.e. pulse arriving then opens no window. The peak
+detector, its layout and the real-number model are not yet drawn or
+built.
 
 5. Blocks
 =========
