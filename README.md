@@ -107,4 +107,4 @@ CI's 120 minutes.
 The datasheet is doc/datasheet.rst, the plan's review with its results
 is doc/design_review.rst, and each design failure met so far is in
 doc/design_notes.rst. The figures in doc/figures are written by
-scripts/plot_datasheet.py from the channel and inl_high runs at tt.
+scripts/plot_datasheet.py (Python with matplotlib, which CI does not need) from the channel and inl_high runs at tt.
