@@ -206,11 +206,11 @@ code at 30 (300 ns), and the reading taken just after valid.
 With the sequencer's gates driven straight from the 1 ns clock edge, the
 hold edge came 60 ns late in one run and never in another, valid rose
 160 ns after the hold edge instead of 200 ns, and the HOLD counter was
-seen stepping from 7 to 10. The clock inverters of the 19 flip-flops
-switched far enough apart on the slow edge for a counter bit to race
-through the next stage. The Icarus bench of the same netlist, which has
-no edge rates, showed nothing. Synthesis now places a clkbuf_8 on clk
-(and on trig), as the clock tree of the laid-out block will.
+seen stepping from 7 to 10. The Icarus bench of the same netlist, which
+has no edge rates, showed nothing. A race on the slow clock edge was
+suspected, so synthesis now places a clkbuf_8 on clk (and on trig), as
+the clock tree of the laid-out block will. This did not cure the fault
+(notes 4.6 and 4.7).
 
 4.6 One-hot state lost at ff_hot
 --------------------------------
@@ -221,8 +221,9 @@ ARMED bit, and no state bit was set again, so the sequencer stayed in a
 code with no state, kept clear asserted and ignored every trigger. The
 same netlist ran correctly at tt, and the fault was not traced to one
 gate. Synthesis now keeps the RTL's binary state code (`synth -nofsm`),
-with which the RESET to ARMED edge was checked at ff_hot in a run of the
-sequencer alone.
+with which the RESET to ARMED edge passed at ff_hot in a run of the
+sequencer alone. Inside the channel the counters still go wrong (note
+4.7), so this change did not remove the cause.
 
 4.7 Sequencer counts wrongly inside the channel (open)
 ------------------------------------------------------

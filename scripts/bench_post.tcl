@@ -48,7 +48,7 @@ proc post_rearm {} {
     set first [measure::event $after_event $::first_pulse]
     set second [measure::event $after_event $second_pulse]
     set times [measure::wave $after_event time]
-    set half [expr {[lindex [measure::wave $after_event v(vdd_dc)] 0] / 2.0}]
+    set half [measure::half_supply $after_event]
     set rearm [measure::crossing $times [measure::wave $after_event v(xdut.clear)] $half fall \
         [dict get $first hold_edge]]
     figure rearm_gap_ns    [expr {1e9 * ($second_pulse - $rearm)}]
@@ -57,7 +57,7 @@ proc post_rearm {} {
 
     set ignored [load rm_ignored]
     set times [measure::wave $ignored time]
-    set half [expr {[lindex [measure::wave $ignored v(vdd_dc)] 0] / 2.0}]
+    set half [measure::half_supply $ignored]
     set clear [measure::wave $ignored v(xdut.clear)]
     set ignored_trigger [measure::crossing $times [measure::wave $ignored v(trig)] $half rise $ignored_pulse]
     set last [measure::event $ignored $last_pulse]
@@ -116,7 +116,7 @@ proc post_ripple {phases} {
 
     set tail [load rp_tail]
     set times [measure::wave $tail time]
-    set half [expr {[lindex [measure::wave $tail v(vdd_dc)] 0] / 2.0}]
+    set half [measure::half_supply $tail]
     figure false_trig_edges [measure::count_crossings $times [measure::wave $tail v(trig)] \
         $half rise [setting tail_armed] [lindex $times end]]
 }

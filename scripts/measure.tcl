@@ -60,6 +60,11 @@ proc measure::read_waves {path} {
     return $waves
 }
 
+# Logic threshold of a run, half its supply at the first sample.
+proc measure::half_supply {waves} {
+    return [expr {[lindex [wave $waves v(vdd_dc)] 0] / 2.0}]
+}
+
 proc measure::wave {waves name} {
     set key [string tolower $name]
     if {![dict exists $waves $key]} {
@@ -173,7 +178,7 @@ proc measure::average {times values from to} {
 # of an earlier pulse too.
 proc measure::event {waves pulse_time {read_delay 5e-9}} {
     set times [wave $waves time]
-    set half [expr {[lindex [wave $waves v(vdd_dc)] 0] / 2.0}]
+    set half [half_supply $waves]
     set trigger [crossing $times [wave $waves v(trig)] $half rise $pulse_time]
     set hold_edge [crossing $times [wave $waves v(xdut.charge)] $half fall $trigger]
     set valid_edge [crossing $times [wave $waves v(valid)] $half rise $hold_edge]

@@ -17,17 +17,17 @@ yosys hierarchy -check -top sequencer
 
 # ---------------------------------------------------------------- generic synthesis
 # The state keeps the RTL's binary code. The one-hot code that the FSM
-# pass chose lost its state bit on the RESET to ARMED edge at ff_hot in
-# the transistor run, and left the sequencer stuck in a code with no state.
+# pass chose lost its state bit on the RESET to ARMED edge at ff_hot in a
+# channel run. The binary code passed that edge alone, but the counters
+# still go wrong in some channel runs, for a cause not yet found.
 yosys synth -top sequencer -flatten -nofsm
 
 # ---------------------------------------------------------------- mapping
 yosys dfflibmap -liberty $liberty {*}$avoid
 yosys abc -liberty $liberty {*}$avoid
 yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
-# Clock buffers stand in for the clock tree until the block is laid out.
-# The 1 ns clock edge reaches 19 flip-flops unbuffered otherwise, and their
-# clock inverters switch far enough apart for the counter to race through.
+# Clock buffers stand in for the clock tree until the block is laid out,
+# so the 19 flip-flops see one sharp edge rather than the 1 ns clock ramp.
 yosys setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/w:CLK
 yosys clkbufmap -buf sky130_fd_sc_hd__clkbuf_8 X:A
 yosys opt_clean -purge
