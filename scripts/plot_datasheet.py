@@ -6,6 +6,7 @@
 # inl_high benches leave in their run folders (signoff sim, corner tt,
 # schematic netlist). The PNG files are generated; rerun after a change.
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -32,6 +33,17 @@ def read_waves(path):
         for column, field in zip(columns, fields):
             column.append(float(field))
     return dict(zip(["time"] + names[1:], columns))
+
+
+# Held outputs as the benches read them, through scripts/measure.tcl.
+def held_values(paths):
+    script = (f"source {{{ROOT / 'scripts' / 'measure.tcl'}}}\n"
+              "foreach path $argv {\n"
+              "    puts [dict get [measure::event [measure::read_waves $path] 220e-9] held]\n"
+              "}\n")
+    result = subprocess.run(["tclsh", "/dev/stdin", *map(str, paths)], input=script,
+                            capture_output=True, text=True, check=True)
+    return [float(line) for line in result.stdout.split()]
 
 
 def channel_figure(run):
@@ -63,13 +75,7 @@ def channel_figure(run):
 
 def inl_figure(run):
     charges = [1, 2, 4, 6, 8, 10, 12.5]
-    held = []
-    for charge in charges:
-        waves = read_waves(run / f"inl_{charge}.dat")
-        valid = waves["v(valid)"]
-        time = waves["time"]
-        index = next(i for i in range(1, len(valid)) if valid[i - 1] < 0.9 <= valid[i])
-        held.append(waves["v(out)"][index + 1])
+    held = held_values([run / f"inl_{charge}.dat" for charge in charges])
     count = len(charges)
     mean_x = sum(charges) / count
     mean_y = sum(held) / count
