@@ -18,14 +18,21 @@ all: sequencer
 	signoff sim signoff/shipeak.toml channel --corner $(CORNER)
 
 # ---------------------------------------------------------------- sequencer
-sequencer: build/sequencer.spice
+sequencer: build/sequencer.spice build/port_cells.spice
 
 build/sequencer_syn.v: rtl/sequencer.sv scripts/synth.tcl
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/synth.log -c scripts/synth.tcl
 
-build/sequencer.spice: build/sequencer_syn.v scripts/netlist2spice.tcl
+build/sequencer.spice: build/sequencer_syn.v scripts/netlist2spice.tcl scripts/kit.tcl
 	tclsh scripts/netlist2spice.tcl build/sequencer_syn.v $@
+
+# Kit cells that drive and receive the logic's ports in the benches.
+PORT_CELLS := clkbuf_1 clkbuf_2 clkbuf_4 clkbuf_8 buf_1 buf_2 buf_4 inv_1 inv_2 inv_4
+
+build/port_cells.spice: scripts/kit_cells.tcl scripts/kit.tcl
+	mkdir -p build
+	tclsh scripts/kit_cells.tcl $@ $(PORT_CELLS)
 
 # ---------------------------------------------------------------- benches
 # One bench at one corner while designing: make bench BENCH=droop CORNER=ff_hot

@@ -15,14 +15,12 @@ if {[llength $argv] != 2} {
 }
 lassign $argv verilog_file spice_file
 
-if {![info exists ::env(PDK_ROOT)]} {
-    fail "PDK_ROOT is not set"
+source [file join [file dirname [file normalize [info script]]] kit.tcl]
+if {[catch {kit::cell_file} kit_file]} {
+    fail $kit_file
 }
-set kit_file $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-foreach file [list $verilog_file $kit_file] {
-    if {![file readable $file]} {
-        fail "cannot read $file"
-    }
+if {![file readable $verilog_file]} {
+    fail "cannot read $verilog_file"
 }
 
 set top_ports {vdd vss clk rst_n trig
@@ -31,33 +29,7 @@ set top_ports {vdd vss clk rst_n trig
     charge arm clear valid}
 
 # ---------------------------------------------------------------- kit cells
-# Subcircuit text and port order of every cell, continuation lines joined.
-set handle [open $kit_file r]
-set kit_lines [split [read $handle] "\n"]
-close $handle
-
-set cell ""
-foreach line $kit_lines {
-    if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name ports]} {
-        set cell $name
-        set kit_ports($cell) $ports
-        set kit_text($cell) [list $line]
-        set in_header 1
-        continue
-    }
-    if {$cell eq ""} {
-        continue
-    }
-    lappend kit_text($cell) $line
-    if {$in_header && [regexp {^\+\s*(.*)$} $line -> more]} {
-        append kit_ports($cell) " $more"
-    } else {
-        set in_header 0
-    }
-    if {[regexp -nocase {^\.ends} $line]} {
-        set cell ""
-    }
-}
+kit::read_cells $kit_file kit_ports kit_text
 
 # ---------------------------------------------------------------- net names
 proc net_name {raw} {
