@@ -10,11 +10,11 @@ CORNER  ?= tt
 
 export PDK_ROOT
 
-.PHONY: all sequencer bench tests test clean
+.PHONY: all sequencer layout bench tests test clean
 
 # ---------------------------------------------------------------- main job
 # The channel bench at the typical corner, with the held values it read.
-all: sequencer
+all: sequencer layout
 	signoff sim signoff/shipeak.toml channel --corner $(CORNER)
 
 # ---------------------------------------------------------------- sequencer
@@ -34,16 +34,26 @@ build/port_cells.spice: scripts/kit_cells.tcl scripts/kit.tcl
 	mkdir -p build
 	tclsh scripts/kit_cells.tcl $@ $(PORT_CELLS)
 
+# ---------------------------------------------------------------- layout
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/peakdet.gds
+
+build/layout/peakdet.gds: layout/peakdet.tcl
+	mkdir -p build/layout
+	PEAKDET_GDS=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/peakdet.tcl > build/layout/peakdet.log 2>&1
+	@grep '^peakdet bounding box' build/layout/peakdet.log
+
 # ---------------------------------------------------------------- benches
 # One bench at one corner while designing: make bench BENCH=droop CORNER=ff_hot
-bench: sequencer
+bench: sequencer layout
 	signoff sim signoff/shipeak.toml $(BENCH) --corner $(CORNER)
 
 # ---------------------------------------------------------------- tests
 tests:
 	tclsh tests/all.tcl
 
-test: tests sequencer
+test: tests sequencer layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \

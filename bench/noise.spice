@@ -22,7 +22,7 @@ Xbias   vdd 0 ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf b
 Xcsa    vdd 0 in co vcm range ib_csa csa
 Xsh     vdd 0 co so vsh ib_shaper shaper
 Xdisc   vdd 0 so vth trig ib_disc disc
-Xpkd    vdd 0 so hold charge arm clear ib_peakdet peakdet
+Xpkd    vdd 0 so hold hold charge arm clear ib_peakdet peakdet
 Xbuf    vdd 0 hold bo ib_outbuf outbuf
 Cadc    bo     0      2p
 

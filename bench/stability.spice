@@ -23,7 +23,7 @@ Xbias   vdd 0 ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf b
 Xcsa    vdd 0 in co vcm range ib_csa csa
 Xsh     vdd 0 co so vsh ib_shaper shaper
 Xdisc   vdd 0 so vth trig ib_disc disc
-Xpkd    vdd 0 so hold charge arm clear ib_peakdet peakdet
+Xpkd    vdd 0 so hold hold charge arm clear ib_peakdet peakdet
 Xbuf    vdd 0 hold bo ib_outbuf outbuf
 Cadc    bo     0      2p
 Xdet    in 0 sipm
@@ -36,9 +36,11 @@ Iicsa   0      co     dc 0 ac 0
 Iish    0      so     dc 0 ac 0
 
 * ================================================================ detector and buffer loops
-* Each loop is broken at the internal 0 V source Vloop, which sits between
-* the fed-back node (hold, out) and the inverting input gate. Run 1 drives
-* Vloop with 1 V, run 2 injects 1 A into the fed-back node, and
+* Each loop is broken at a 0 V source between the fed-back node (hold, out)
+* and the inverting input gate. The detector's source sits outside the cell,
+* between its hold and fb ports, and the buffer's is its internal Vloop.
+* Run 1 drives the source with 1 V, run 2 injects 1 A into the fed-back
+* node, and
 *   T = (1 - v(gate, run 1) - i(hold to gate, run 2)) / (v(gate, run 1) + i(hold to gate, run 2))
 
 Vhi    hi    0     {vdd}
@@ -47,14 +49,16 @@ Vhi    hi    0     {vdd}
 * charger carries the weak sink alone
 Vins   ins   0     0.25
 Ibs    vdd   ibs   10u
-Xpds   vdd 0 ins holds hi hi 0 ibs peakdet
+Xpds   vdd 0 ins holds fbs hi hi 0 ibs peakdet
+Vlps   fbs   holds 0
 Iinjs  0     holds dc 0 ac 0
 
 * ---------------------------------------------------------------- peakdet, tracking
 * 30 uA more at the hold node gives the 40 uA of a full-scale rise
 Vint   int   0     0.5
 Ibt    vdd   ibt   10u
-Xpdt   vdd 0 int holdt hi hi 0 ibt peakdet
+Xpdt   vdd 0 int holdt fbt hi hi 0 ibt peakdet
+Vlpt   fbt   holdt 0
 Itrk   holdt 0     30u
 Iinjt  0     holdt dc 0 ac 0
 
@@ -68,25 +72,25 @@ Iinjb  0     outb  dc 0 ac 0
 .control
 set noaskquit
 * voltage injection
-alter @v.xpds.vloop[acmag] = 1
-alter @v.xpdt.vloop[acmag] = 1
+alter @vlps[acmag] = 1
+alter @vlpt[acmag] = 1
 alter @v.xob.vloop[acmag]  = 1
 ac dec 40 1k 10g
-let vs1 = v(xpds.ng)
-let vt1 = v(xpdt.ng)
+let vs1 = v(fbs)
+let vt1 = v(fbt)
 let vb1 = v(xob.fb)
 let keep_freq = frequency
 
 * current injection
-alter @v.xpds.vloop[acmag] = 0
-alter @v.xpdt.vloop[acmag] = 0
+alter @vlps[acmag] = 0
+alter @vlpt[acmag] = 0
 alter @v.xob.vloop[acmag]  = 0
 alter @iinjs[acmag] = 1
 alter @iinjt[acmag] = 1
 alter @iinjb[acmag] = 1
 ac dec 40 1k 10g
-let is2 = -v.xpds.vloop#branch
-let it2 = -v.xpdt.vloop#branch
+let is2 = -vlps#branch
+let it2 = -vlpt#branch
 let ib2 = -v.xob.vloop#branch
 
 * loop gains

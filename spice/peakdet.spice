@@ -3,7 +3,7 @@
 * peakdet.spice   gated peak detector, window switch and sinks
 * ------------------------------------------------------------------------
 
-.subckt peakdet vdd vss in hold charge arm clear ib
+.subckt peakdet vdd vss in hold fb charge arm clear ib
 
 * ---------------------------------------------------------------- bias
 XMnb   ib    ib    vss   vss   sky130_fd_pr__nfet_01v8     w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58
@@ -17,14 +17,11 @@ XMpt   tail  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=8    l=1    ad=2.32
 * Wide pair for gm at 20 uA. Bodies on vdd raise |vgs| most at the low end,
 * where the mirror needs room, and least at 0.75 V from 1.62 V.
 XMp1   nd    in    tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58
-XMp2   na    ng    tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58
+XMp2   na    fb    tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 * lvt mirror leaves the pair in saturation at 0.25 V input
 XMn1   nd    nd    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=1    ad=3.48  as=3.48  pd=24.58 ps=24.58
 XMn2   na    nd    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=1    ad=3.48  as=3.48  pd=24.58 ps=24.58
-
-* Loop break for the stability testbench, 0 V in normal use.
-Vloop  ng    hold  0
 
 * The hold capacitor is the only integrator in the loop. Rl loads na to a
 * replica of the XMcs gate voltage at 10 uA, which sets the crossover and
@@ -70,9 +67,5 @@ XCh1   hold  vss         sky130_fd_pr__cap_mim_m3_1  w=22   l=22
 XCh2   hold  vss         sky130_fd_pr__cap_mim_m3_1  w=22   l=22
 XCh3   hold  vss         sky130_fd_pr__cap_mim_m3_1  w=22   l=22
 XCh4   hold  vss         sky130_fd_pr__cap_mim_m3_1  w=22   l=22
-
-* ---------------------------------------------------------------- wiring
-Cwin   in    vss   10f
-Cwhold hold  vss   20f
 
 .ends peakdet

@@ -14,7 +14,7 @@ Xbias   vdd vss ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf
 * ---------------------------------------------------------------- signal path
 Xcsa    vdd vss in csa_out vcm range ib_csa          csa
 Xshaper vdd vss csa_out sh vsh ib_shaper             shaper
-Xpd     vdd vss sh hold charge arm clear ib_peakdet  peakdet
+Xpd     vdd vss sh hold hold charge arm clear ib_peakdet  peakdet
 Xbuf    vdd vss hold out ib_outbuf                   outbuf
 
 * ---------------------------------------------------------------- trigger and sequencer
