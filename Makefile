@@ -18,7 +18,7 @@ all: sequencer layout
 	signoff sim signoff/shipeak.toml channel --corner $(CORNER)
 
 # ---------------------------------------------------------------- sequencer
-sequencer: build/sequencer.spice build/port_cells.spice
+sequencer: build/sequencer.spice build/sequencer_cosim.vvp build/port_cells.spice
 
 build/sequencer_syn.v: rtl/sequencer.sv scripts/synth.tcl
 	mkdir -p build
@@ -26,6 +26,15 @@ build/sequencer_syn.v: rtl/sequencer.sv scripts/synth.tcl
 
 build/sequencer.spice: build/sequencer_syn.v scripts/netlist2spice.tcl scripts/kit.tcl
 	tclsh scripts/netlist2spice.tcl build/sequencer_syn.v $@
+
+# The same gates in Icarus, with the kit's functional cell models, for the
+# benches that co-simulate the logic through d_cosim. A flip-flop delay of
+# 0.4 ns is near the kit cells' clock-to-output at the typical corner.
+CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+build/sequencer_cosim.vvp: build/sequencer_syn.v bench/sequencer_cosim.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.4 -s sequencer_cosim -o $@ \
+	    $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v $^
 
 # Kit cells that drive and receive the logic's ports in the benches.
 PORT_CELLS := clkbuf_1 clkbuf_2 clkbuf_4 clkbuf_8 buf_1 buf_2 buf_4 inv_1 inv_2 inv_4
@@ -48,6 +57,24 @@ build/layout/peakdet.gds: layout/peakdet.tcl
 # One bench at one corner while designing: make bench BENCH=droop CORNER=ff_hot
 bench: sequencer layout
 	signoff sim signoff/shipeak.toml $(BENCH) --corner $(CORNER)
+
+# ---------------------------------------------------------------- crossings
+# Each block's shortest bench once at the crossings of the ranges, outside
+# CI. A failed run is logged and tabled like the others.
+CROSSINGS := crossings/crossings.toml
+
+.PHONY: crossings
+crossings: sequencer layout
+	mkdir -p build/crossings
+	set -o pipefail; \
+	tclsh scripts/crossings.tcl runs $(CROSSINGS) | while read bench corner; do \
+	    log=build/crossings/$$bench.$$corner.log; \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner < /dev/null > $$log 2>&1; \
+	    echo "exit = $$?" >> $$log; \
+	    head -n 1 $$log; \
+	done
+	tclsh scripts/crossings.tcl table $(CROSSINGS) build/crossings doc/crossings.rst \
+	    signoff/shipeak.limits.toml signoff/shipeak.toml
 
 # ---------------------------------------------------------------- tests
 tests:

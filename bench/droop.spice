@@ -4,22 +4,20 @@
 * ------------------------------------------------------------------------
 
 .include bench/fixture.spice
-.save v(vdd_dc) v(trig) v(xdut.charge) v(valid) v(xdut.sh) v(xdut.hold) v(out)
+.include bench/sequencer_cosim.spice
+.save v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.sh) v(xdut.hold) v(out)
++     v(xdut.xseq.unknown)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* threshold 20 mV over the baseline of this corner
-op
-let threshold = v(xdut.sh) + 0.02
-echo "vth_v = $&threshold"
-alterparam vth = $&threshold
-
 alterparam code = 30
 alterparam npe1 = 6
+alterparam t1 = 220n
+echo "pulse_6pe 220e-9" > settings.txt
 reset
 tran 0.5n 3.1u 0 0.5n
-wrdata dr_6pe.dat v(vdd_dc) v(trig) v(xdut.charge) v(valid) v(xdut.sh) v(xdut.hold) v(out)
+wrdata dr_6pe.dat v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.sh) v(xdut.hold) v(out) v(xdut.xseq.unknown)
 .endc
 .end

@@ -4,43 +4,43 @@
 * ------------------------------------------------------------------------
 
 .include bench/fixture.spice
-.save v(vdd_dc) v(trig) v(xdut.charge) v(valid) v(xdut.sh) v(xdut.hold) v(out)
+.include bench/sequencer_cosim.spice
+.save v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.sh) v(xdut.hold) v(out)
++     v(xdut.xseq.unknown)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* threshold 20 mV over the baseline of this corner
-op
-let threshold = v(xdut.sh) + 0.02
-echo "vth_v = $&threshold"
-alterparam vth = $&threshold
-
-* gain from lone pulses, window closed 300 ns after the trigger
+* gain from lone 1 and 3 p.e., window closed 300 ns after the trigger
 alterparam code = 30
-foreach charge 1 3
-  alterparam npe1 = $charge
-  reset
-  tran 0.5n 920n 0 0.5n
-  wrdata pu_{$charge}pe.dat v(vdd_dc) v(trig) v(xdut.charge) v(valid) v(xdut.sh) v(xdut.hold) v(out)
-end
+alterparam npe1 = 1
+alterparam t1 = 220n
+alterparam reset1 = 1.02u
+alterparam npe2 = 3
+alterparam t2 = 1.72u
+alterparam reset2 = 2.52u
 
 * lone 3 p.e. and the train, window closed 2 us after the trigger
-alterparam code = 200
-alterparam npe1 = 3
-reset
-tran 0.5n 2.53u 0 0.5n
-wrdata pu_lone.dat v(vdd_dc) v(trig) v(xdut.charge) v(valid) v(xdut.sh) v(xdut.hold) v(out)
-
-alterparam npe1 = 1
-alterparam npe2 = 3
-alterparam t2 = 820n
-alterparam npe3 = 2
-alterparam t3 = 1.42u
+alterparam code_late = 200
+alterparam code_at = 2.6u
+alterparam npe3 = 3
+alterparam t3 = 3.22u
+alterparam reset3 = 5.6u
 alterparam npe4 = 1
-alterparam t4 = 2.02u
+alterparam t4 = 6.3u
+alterparam npe5 = 3
+alterparam t5 = 6.9u
+alterparam npe6 = 2
+alterparam t6 = 7.5u
+alterparam npe7 = 1
+alterparam t7 = 8.1u
+echo "pulse_1pe 220e-9" > settings.txt
+echo "pulse_3pe 1.72e-6" >> settings.txt
+echo "pulse_lone 3.22e-6" >> settings.txt
+echo "pulse_train 6.3e-6" >> settings.txt
 reset
-tran 0.5n 2.61u 0 0.5n
-wrdata pu_train.dat v(vdd_dc) v(trig) v(xdut.charge) v(valid) v(xdut.sh) v(xdut.hold) v(out)
+tran 0.5n 8.7u 0 0.5n
+wrdata pu_events.dat v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.sh) v(xdut.hold) v(out) v(xdut.xseq.unknown)
 .endc
 .end

@@ -4,42 +4,50 @@
 * ------------------------------------------------------------------------
 
 .include bench/fixture.spice
-.save v(vdd_dc) v(trig) v(xdut.charge) v(valid) v(xdut.sh) v(xdut.hold) v(out)
+.include bench/sequencer_cosim.spice
+.save v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.sh) v(xdut.hold) v(out)
++     v(xdut.xseq.unknown)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* threshold 20 mV over the baseline of this corner
-op
-let threshold = v(xdut.sh) + 0.02
-echo "vth_v = $&threshold"
-alterparam vth = $&threshold
-
-* ripple-free reference
+* ripple-free reference, then the ripple at four phases against the
+* clock, one 1 p.e. event at each
 alterparam code = 30
-reset
-tran 0.5n 920n 0 0.5n
-wrdata rp_ref.dat v(vdd_dc) v(trig) v(xdut.charge) v(valid) v(xdut.sh) v(xdut.hold) v(out)
-
-* ripple at four phases against the clock
 alterparam ripple = 0.1
-foreach phase 0 2.5 5 7.5
-  alterparam phase = {$phase}e-9
-  reset
-  tran 0.2n 920n 0 0.2n
-  wrdata rp_phase{$phase}.dat v(vdd_dc) v(trig) v(xdut.charge) v(valid) v(xdut.sh) v(xdut.hold) v(out)
-end
+alterparam ripple1 = 1.3u
+alterparam ripple2 = 2.8u
+alterparam ripple3 = 4.3u
+alterparam ripple4 = 5.8u
+alterparam npe1 = 1
+alterparam t1 = 0.22u
+alterparam reset1 = 1.02u
+alterparam npe2 = 1
+alterparam t2 = 1.72u
+alterparam reset2 = 2.52u
+alterparam npe3 = 1
+alterparam t3 = 3.22u
+alterparam reset3 = 4.02u
+alterparam npe4 = 1
+alterparam t4 = 4.72u
+alterparam reset4 = 5.52u
+alterparam npe5 = 1
+alterparam t5 = 6.22u
+alterparam reset5 = 7.02u
 
-* A 12.5 p.e. pulse rises while the sequencer is held in reset, so its
+* A 12.5 p.e. pulse rises inside the RESET that reset5 starts, so its
 * tail falls through the threshold while the channel is armed.
-alterparam phase = 0
-alterparam npe1 = 12.5
-alterparam t1 = 50n
-alterparam rstoff = 300n
-echo "tail_armed 300e-9" > settings.txt
+alterparam npe6 = 12.5
+alterparam t6 = 7.05u
+echo "pulse_reference 0.22e-6" > settings.txt
+echo "pulse_phase0 1.72e-6" >> settings.txt
+echo "pulse_phase1 3.22e-6" >> settings.txt
+echo "pulse_phase2 4.72e-6" >> settings.txt
+echo "pulse_phase3 6.22e-6" >> settings.txt
+echo "tail_pulse 7.05e-6" >> settings.txt
 reset
-tran 0.2n 1.6u 0 0.2n
-wrdata rp_tail.dat v(vdd_dc) v(trig) v(xdut.charge) v(valid) v(xdut.sh) v(xdut.hold) v(out)
+tran 0.5n 8.6u 0 0.5n
+wrdata rp_events.dat v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.sh) v(xdut.hold) v(out) v(xdut.xseq.unknown)
 .endc
 .end

@@ -37,6 +37,21 @@ module sequencer (
     logic       charge_q;
     logic       clear_q;
     logic       valid_q;
+    logic       reset_sync_1;
+    logic       reset_n;
+
+    // ------------------------------------------------------------ reset synchroniser
+    // rst_n is asserted asynchronously and released on clk through two
+    // flip-flops, so every flip-flop below leaves reset on the same edge.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_sync_1 <= 1'b0;
+            reset_n      <= 1'b0;
+        end else begin
+            reset_sync_1 <= 1'b1;
+            reset_n      <= reset_sync_1;
+        end
+    end
 
     // ------------------------------------------------------------ window flip-flop
     // Clocked by the discriminator and cleared only by a register, so the
@@ -49,8 +64,8 @@ module sequencer (
     end
 
     // ------------------------------------------------------------ synchroniser
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             sync_1 <= 1'b0;
             sync_2 <= 1'b0;
         end else begin
@@ -114,8 +129,8 @@ module sequencer (
         endcase
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state <= RESET;
             count <= 8'd0;
         end else begin
@@ -129,8 +144,8 @@ module sequencer (
     // changes on the same clock edge as the state.
     assign entering_valid = (state == HOLD) && (count == VALID_DELAY - 8'd1);
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             window_clear_q <= 1'b1;
             armed_q        <= 1'b0;
             charge_q       <= 1'b1;

@@ -5,26 +5,61 @@
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
+# Waveforms of a run whose logic was co-simulated. A run in which any
+# sequencer output was ever unknown yields no figures.
 proc load {name} {
-    return [measure::read_waves [file join $::run_dir $name.dat]]
+    set waves [load_gates $name]
+    set unknown [measure::first_unknown $waves]
+    if {$unknown ne ""} {
+        error "a sequencer output was unknown at $unknown s"
+    }
+    return $waves
 }
 
-# First pulse of every run, the fixture's t1.
-set first_pulse 220e-9
-
-proc held {name pulse_time} {
-    return [dict get [measure::event [load $name] $pulse_time] held]
+proc load_gates {name} {
+    return [measure::read_waves [file join $::run_dir $name.dat]]
 }
 
 proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+# HOLD and RESET of the event whose hold edge is given, from the edges of
+# clear: HOLD ends where RESET begins.
+proc sequence_lengths {waves hold_edge} {
+    set times [measure::wave $waves time]
+    set clear [measure::wave $waves v(xdut.clear)]
+    set half [measure::half_supply $waves]
+    set reset_start [measure::crossing $times $clear $half rise $hold_edge]
+    set reset_end [measure::crossing $times $clear $half fall $reset_start]
+    return [list [expr {$reset_start - $hold_edge}] [expr {$reset_end - $reset_start}] $reset_end]
+}
+
+# Timing of every event of a run, printed so that a miscount shows in
+# every bench, not only in the rows that judge it.
+proc event_timing {label event} {
+    figure event_${label}_hold_delay_ns  [expr {1e9 * ([dict get $event hold_edge] - [dict get $event trigger])}]
+    figure event_${label}_valid_delay_ns [expr {1e9 * ([dict get $event valid_edge] - [dict get $event hold_edge])}]
+}
+
+proc events {waves names} {
+    set result {}
+    foreach name $names {
+        set event [measure::event $waves [setting pulse_$name]]
+        event_timing $name $event
+        dict set result $name $event
+    }
+    return $result
+}
+
 # ---------------------------------------------------------------- benches
 proc post_channel {} {
-    set one [measure::event [load ch_1pe] $::first_pulse]
-    set three [measure::event [load ch_3pe] $::first_pulse]
+    set waves [load ch_events]
+    set events [events $waves {1pe 3pe}]
+    set one [dict get $events 1pe]
+    set three [dict get $events 3pe]
     lassign [measure::gain_pedestal 1 [dict get $one held] 3 [dict get $three held]] gain pedestal
+    lassign [sequence_lengths $waves [dict get $one hold_edge]] hold_length reset_length
     figure gain_mv_pe        [expr {1e3 * $gain}]
     figure pedestal_mv       [expr {1e3 * $pedestal}]
     figure held_1pe_mv       [expr {1e3 * [dict get $one held]}]
@@ -32,44 +67,58 @@ proc post_channel {} {
     figure peak_error_1pe_mv [expr {1e3 * abs([dict get $one peak_error])}]
     figure hold_delay_ns     [expr {1e9 * ([dict get $one hold_edge] - [dict get $one trigger])}]
     figure valid_delay_ns    [expr {1e9 * ([dict get $one valid_edge] - [dict get $one hold_edge])}]
+    figure hold_length_ns    [expr {1e9 * $hold_length}]
+    figure reset_length_ns   [expr {1e9 * $reset_length}]
 }
 
 # Second events are judged by the detector's gap between the hold node
 # and the shaper's own peak, against the same gap of a lone pulse, so the
 # tail of the earlier pulse, which the channel rightly holds, is no error.
-# The real distance of the second pulse from the re-arm is printed too.
 proc post_rearm {} {
-    set second_pulse [setting rearm_second]
-    set ignored_pulse [setting ignored_pulse]
-    set last_pulse [setting ignored_second]
-    set lone [measure::event [load rm_lone] $::first_pulse]
+    set waves [load rm_events]
+    set times [measure::wave $waves time]
+    set half [measure::half_supply $waves]
+    set trig [measure::wave $waves v(trig)]
+    set clear [measure::wave $waves v(xdut.clear)]
+    set events [events $waves {lone full rearm behind}]
+    set lone_gap [dict get $events lone peak_gap]
 
-    set after_event [load rm_after]
-    set first [measure::event $after_event $::first_pulse]
-    set second [measure::event $after_event $second_pulse]
-    set times [measure::wave $after_event time]
-    set half [measure::half_supply $after_event]
-    set rearm [measure::crossing $times [measure::wave $after_event v(xdut.clear)] $half fall \
-        [dict get $first hold_edge]]
-    figure rearm_gap_ns    [expr {1e9 * ($second_pulse - $rearm)}]
-    figure rearm_error_mv  [expr {1e3 * abs([dict get $second peak_gap] - [dict get $lone peak_gap])}]
-    figure rearm_shift_mv  [expr {1e3 * ([dict get $second held] - [dict get $lone held])}]
+    # real HOLD, RESET and re-arm after full scale
+    set full [dict get $events full]
+    lassign [sequence_lengths $waves [dict get $full hold_edge]] hold_length reset_length rearm
+    figure full_hold_length_ns  [expr {1e9 * $hold_length}]
+    figure full_reset_length_ns [expr {1e9 * $reset_length}]
+    figure rearm_gap_ns         [expr {1e9 * ([setting pulse_rearm] - $rearm)}]
+    figure rearm_error_mv       [expr {1e3 * abs([dict get $events rearm peak_gap] - $lone_gap)}]
+    figure rearm_shift_mv       [expr {1e3 * ([dict get $events rearm held] - [dict get $events lone held])}]
 
-    set ignored [load rm_ignored]
-    set times [measure::wave $ignored time]
-    set half [measure::half_supply $ignored]
-    set clear [measure::wave $ignored v(xdut.clear)]
-    set ignored_trigger [measure::crossing $times [measure::wave $ignored v(trig)] $half rise $ignored_pulse]
-    set last [measure::event $ignored $last_pulse]
-    figure ignored_in_reset  [expr {[measure::value_at $times $clear $ignored_trigger] > $half}]
-    figure ignored_error_mv  [expr {1e3 * abs([dict get $last peak_gap] - [dict get $lone peak_gap])}]
-    figure ignored_shift_mv  [expr {1e3 * ([dict get $last held] - [dict get $lone held])}]
+    # pulses ignored in RESET, and their trigger's release
+    set in_reset 1
+    foreach name {ignored ignored_again} {
+        set rise [measure::crossing $times $trig $half rise [setting pulse_$name]]
+        if {[measure::value_at $times $clear $rise] < $half} {
+            set in_reset 0
+        }
+    }
+    figure ignored_in_reset  $in_reset
+    figure ignored_error_mv  [expr {1e3 * abs([dict get $events behind peak_gap] - $lone_gap)}]
+    figure ignored_shift_mv  [expr {1e3 * ([dict get $events behind held] - [dict get $events lone held])}]
+
+    set release [measure::crossing $times $trig $half fall [setting release_from]]
+    set fired [measure::crossing $times [measure::wave $waves v(release_step)] 0.5 rise $release]
+    set behind [measure::event $waves $fired]
+    event_timing release $behind
+    figure trig_release_ns         [expr {1e9 * ($release - [setting pulse_ignored_again])}]
+    figure release_pulse_delay_ns  [expr {1e9 * ($fired - $release)}]
+    figure release_error_mv        [expr {1e3 * abs([dict get $behind peak_gap] - $lone_gap)}]
 }
 
 proc post_pileup {} {
-    lassign [measure::gain_pedestal 1 [held pu_1pe $::first_pulse] 3 [held pu_3pe $::first_pulse]] gain
-    set lone [held pu_lone $::first_pulse]
-    set train [held pu_train $::first_pulse]
+    set waves [load pu_events]
+    set events [events $waves {1pe 3pe lone train}]
+    lassign [measure::gain_pedestal 1 [dict get $events 1pe held] 3 [dict get $events 3pe held]] gain
+    set lone [dict get $events lone held]
+    set train [dict get $events train held]
     figure gain_mv_pe  [expr {1e3 * $gain}]
     figure lone_mv     [expr {1e3 * $lone}]
     figure train_mv    [expr {1e3 * $train}]
@@ -77,36 +126,51 @@ proc post_pileup {} {
 }
 
 # Droop is the held output's change from the valid edge to just before
-# RESET, scaled to the whole 2.5 us after the hold edge.
+# RESET, scaled to the whole 2.5 us after the hold edge, which keeps the
+# reading clear of the strong sink switching on at the RESET edge.
 proc post_droop {} {
     set waves [load dr_6pe]
-    set event [measure::event $waves $::first_pulse]
+    set event [dict get [events $waves 6pe] 6pe]
     set times [measure::wave $waves time]
     set out [measure::wave $waves v(out)]
+    set hold_edge [dict get $event hold_edge]
     set start [expr {[dict get $event valid_edge] + 5e-9}]
-    set end [expr {[dict get $event hold_edge] + 2490e-9}]
+    set end [expr {$hold_edge + 2490e-9}]
     set change [expr {[measure::value_at $times $out $end] - [measure::value_at $times $out $start]}]
-    figure droop_mv [expr {1e3 * abs($change) * 2500e-9 / ($end - [dict get $event hold_edge] - ($start - [dict get $event hold_edge]))}]
+    figure droop_mv [expr {1e3 * abs($change) * 2500e-9 / ($end - $start)}]
 }
 
-proc post_inl {prefix charges} {
-    set heights [lmap charge $charges { held ${prefix}_$charge $::first_pulse }]
+proc post_inl {charges} {
+    set waves [load inl_events]
+    set first [setting first]
+    set pitch [setting pitch]
+    set heights {}
+    set index 0
+    foreach charge $charges {
+        set event [measure::event $waves [expr {$first + $index * $pitch}]]
+        event_timing inl_$index $event
+        lappend heights [dict get $event held]
+        incr index
+    }
     lassign [measure::line_fit $charges $heights] slope
     figure gain_mv_pe [expr {1e3 * $slope}]
     figure inl_pct    [measure::inl_percent $charges $heights 0.5]
 }
 
 # The shift is the largest distance of the output from its ripple-free
-# value over one clock period after valid, worst over the ripple phases.
+# value over one clock period after valid, worst over the ripple phases
+# (0, 2.5, 5 and 7.5 ns against the clock).
 proc post_ripple {phases} {
-    set reference [held rp_ref $::first_pulse]
+    set waves [load rp_events]
+    set times [measure::wave $waves time]
+    set out [measure::wave $waves v(out)]
+    set names [concat reference [lmap phase $phases { string cat phase $phase }]]
+    set events [events $waves $names]
+    set reference [dict get $events reference held]
     set worst 0.0
     foreach phase $phases {
-        set waves [load rp_phase$phase]
-        set event [measure::event $waves $::first_pulse]
-        set from [dict get $event valid_edge]
-        lassign [measure::extremes [measure::wave $waves time] [measure::wave $waves v(out)] \
-            $from [expr {$from + 10e-9}]] highest lowest
+        set from [dict get $events phase$phase valid_edge]
+        lassign [measure::extremes $times $out $from [expr {$from + 10e-9}]] highest lowest
         foreach value [list $highest $lowest] {
             set shift [expr {abs($value - $reference)}]
             if {$shift > $worst} { set worst $shift }
@@ -114,30 +178,62 @@ proc post_ripple {phases} {
     }
     figure pedestal_shift_mv [expr {1e3 * $worst}]
 
-    set tail [load rp_tail]
-    set times [measure::wave $tail time]
-    set half [measure::half_supply $tail]
-    figure false_trig_edges [measure::count_crossings $times [measure::wave $tail v(trig)] \
-        $half rise [setting tail_armed] [lindex $times end]]
+    # trigger edges after the RESET in which the tail pulse rose
+    set half [measure::half_supply $waves]
+    set armed [measure::crossing $times [measure::wave $waves v(xdut.clear)] $half fall [setting tail_pulse]]
+    figure false_trig_edges [measure::count_crossings $times [measure::wave $waves v(trig)] \
+        $half rise $armed [lindex $times end]]
 }
 
-# The run covers one whole event, so it also times HOLD and RESET from the
-# hold edge to the clear edges.
-proc post_power {} {
-    set waves [load pw_3pe]
+# Average supply power of the whole channel and the sequencer's own share,
+# over [from, to]. The gates draw their current through a zero-volt probe
+# inside the gate netlist, so it is also part of i(vsupply).
+proc supply_power {waves from to} {
     set times [measure::wave $waves time]
-    set current [measure::average $times [measure::wave $waves i(vsupply)] 50e-9 [lindex $times end]]
     set supply [lindex [measure::wave $waves v(vdd_dc)] 0]
-    figure power_mw [expr {-1e3 * $current * $supply}]
+    set channel [measure::average $times [measure::wave $waves i(vsupply)] $from $to]
+    set gates [measure::average $times [measure::wave $waves i(v.xdut.xseq.vgates)] $from $to]
+    if {$channel >= 0 || $gates <= 0} {
+        error "supply currents of the wrong sign: channel $channel A, sequencer $gates A"
+    }
+    return [list [expr {-$channel * $supply}] [expr {$gates * $supply}]]
+}
 
-    set half [expr {$supply / 2.0}]
-    set trigger [measure::crossing $times [measure::wave $waves v(trig)] $half rise $::first_pulse]
+# The sequencer as transistors: 1 p.e., read and ended by a reset pulse,
+# then 3 p.e. after the RESET that follows.
+proc post_channel_gates {} {
+    set waves [load_gates cg_events]
+    set events [events $waves {1pe 3pe}]
+    set one [dict get $events 1pe]
+    set three [dict get $events 3pe]
+    lassign [measure::gain_pedestal 1 [dict get $one held] 3 [dict get $three held]] gain pedestal
+    set times [measure::wave $waves time]
+    lassign [supply_power $waves [setting pulse_1pe] [lindex $times end]] channel_power sequencer_power
+    figure gain_mv_pe         [expr {1e3 * $gain}]
+    figure pedestal_mv        [expr {1e3 * $pedestal}]
+    figure held_1pe_mv        [expr {1e3 * [dict get $one held]}]
+    figure held_3pe_mv        [expr {1e3 * [dict get $three held]}]
+    figure peak_error_1pe_mv  [expr {1e3 * abs([dict get $one peak_error])}]
+    figure hold_delay_ns      [expr {1e9 * ([dict get $one hold_edge] - [dict get $one trigger])}]
+    figure valid_delay_ns     [expr {1e9 * ([dict get $one valid_edge] - [dict get $one hold_edge])}]
+    figure sequencer_power_mw [expr {1e3 * $sequencer_power}]
+}
+
+# Power is averaged from the pulse to the end of the RESET that follows
+# its HOLD, so the run also times HOLD and RESET.
+proc post_power {} {
+    set waves [load_gates pw_3pe]
+    set times [measure::wave $waves time]
+    set half [measure::half_supply $waves]
+    set pulse [setting pulse_3pe]
+    set trigger [measure::crossing $times [measure::wave $waves v(trig)] $half rise $pulse]
     set hold_edge [measure::crossing $times [measure::wave $waves v(xdut.charge)] $half fall $trigger]
-    set clear [measure::wave $waves v(xdut.clear)]
-    set reset_start [measure::crossing $times $clear $half rise $hold_edge]
-    set reset_end [measure::crossing $times $clear $half fall $reset_start]
-    figure hold_length_ns  [expr {1e9 * ($reset_start - $hold_edge)}]
-    figure reset_length_ns [expr {1e9 * ($reset_end - $reset_start)}]
+    lassign [sequence_lengths $waves $hold_edge] hold_length reset_length reset_end
+    lassign [supply_power $waves $pulse $reset_end] channel_power sequencer_power
+    figure power_mw           [expr {1e3 * $channel_power}]
+    figure sequencer_power_mw [expr {1e3 * $sequencer_power}]
+    figure hold_length_ns     [expr {1e9 * $hold_length}]
+    figure reset_length_ns    [expr {1e9 * $reset_length}]
 }
 
 # Times that a deck chose at run time, written as "name value" lines to
@@ -176,10 +272,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             rearm    { post_rearm }
             pileup   { post_pileup }
             droop    { post_droop }
-            inl_high { post_inl inl {1 2 4 6 8 10 12.5} }
-            inl_low  { post_inl inl {8 20 40 60 80 100} }
-            ripple   { post_ripple {0 2.5 5 7.5} }
+            inl_high { post_inl {1 2 4 6 8 10 12.5} }
+            inl_low  { post_inl {8 20 40 60 80 100} }
+            ripple   { post_ripple {0 1 2 3} }
             power    { post_power }
+            channel_gates { post_channel_gates }
             default  { error "unknown bench $bench" }
         }
     } message]} {

@@ -60,9 +60,10 @@ proc measure::read_waves {path} {
     return $waves
 }
 
-# Logic threshold of a run, half its supply at the first sample.
+# Logic threshold of a run, half its supply at the last sample, where a
+# supply ramped at start-up has reached its value.
 proc measure::half_supply {waves} {
-    return [expr {[lindex [wave $waves v(vdd_dc)] 0] / 2.0}]
+    return [expr {[lindex [wave $waves v(vdd_dc)] end] / 2.0}]
 }
 
 proc measure::wave {waves name} {
@@ -71,6 +72,20 @@ proc measure::wave {waves name} {
         error "no vector $name in the waveform file"
     }
     return [dict get $waves $key]
+}
+
+# The co-simulated sequencer raises its unknown flag once any output has
+# been unknown. Returns the time the flag first rose, or an empty string.
+proc measure::first_unknown {waves} {
+    set times [wave $waves time]
+    set flags [wave $waves v(xdut.xseq.unknown)]
+    set half [half_supply $waves]
+    foreach time $times flag $flags {
+        if {$flag > $half} {
+            return $time
+        }
+    }
+    return ""
 }
 
 # ---------------------------------------------------------------- point measures
@@ -131,6 +146,24 @@ proc measure::value_at {times values at} {
         set previous_time $time
         set previous $value
     }
+}
+
+# Time from which values stay within tolerance of target up to time to:
+# the last sample before to that lay outside, or the first sample.
+proc measure::settled {times values target tolerance to} {
+    if {$to < [lindex $times 0] || $to > [lindex $times end]} {
+        error "time $to lies outside the run"
+    }
+    set since [lindex $times 0]
+    foreach time $times value $values {
+        if {$time > $to} {
+            break
+        }
+        if {abs($value - $target) > $tolerance} {
+            set since $time
+        }
+    }
+    return $since
 }
 
 # Largest and smallest value within [from, to], the ends included.

@@ -17,3 +17,15 @@ Cdet     anode cathode  320p
 .param qpe=160f rise=0.14n decay=150n
 Ipulse   cathode anode  EXP(0 {npe*qpe/(decay-rise)} {t0} {rise} {t0} {decay})
 .ends sipm_pulse
+
+* ---------------------------------------------------------------- pulse on a step
+* The same avalanche fired by a 0 to 1 V step at the step input, for
+* benches that time a pulse from an edge of the channel. The step's charge
+* on Cstep decays through Rstep with the 150 ns decay, and Gpulse turns the
+* decaying voltage into the SiPM current, npe x 160 fC in all.
+.subckt sipm_pulse_step anode cathode step npe=1
+.param qpe=160f decay=150n
+Cstep    step     tail     1p
+Rstep    tail     cathode  {decay/1p}
+Gpulse   cathode  anode    tail cathode {npe*qpe/decay}
+.ends sipm_pulse_step

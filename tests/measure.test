@@ -92,6 +92,21 @@ test extremes-ends {interpolated ends count} -body {
     measure::extremes {0 2} {0 2} 0.5 1.5
 } -result {1.5 0.5}
 
+test settled-last-outside {settling ends at the last sample outside the band} -body {
+    set times  {0   1    2    3    4    5}
+    set values {0   0.5  1.2  0.9  1.01 1.0}
+    list [measure::settled $times $values 1.0 0.05 5] [measure::settled $times $values 1.0 0.25 5] \
+         [measure::settled $times $values 1.0 0.05 2]
+} -result {3 1 2}
+
+test settled-from-below-and-above {an overshoot counts like an undershoot} -body {
+    list [measure::settled {0 1 2} {1.1 1.0 1.0} 1.0 0.05 2] [measure::settled {0 1 2} {0.9 1.0 1.0} 1.0 0.05 2]
+} -result {0 0}
+
+test settled-outside {a time past the run fails} -body {
+    measure::settled {0 1} {0 0} 0 0.1 3
+} -returnCodes error -match glob -result {*outside the run*}
+
 test average-ramp {a ramp averages to its middle, not its end} -body {
     list [near [measure::average {0 1 2} {0 1 2} 0 2] 1.0] \
          [near [measure::average {0 1 2} {2 2 2} 0.5 1.5] 2.0]
@@ -193,19 +208,48 @@ test event-no-trigger {an event with no trigger fails} -body {
 } -returnCodes error -match glob -result {no rise crossing*}
 
 # ---------------------------------------------------------------- bench post
-# Writes two drawn events, 1 and 3 p.e., as the channel deck would.
-proc write_event {path held_value} {
-    set waves [synthetic_event 180e-9]
-    set file [open $path w]
-    puts $file "time v(vdd_dc) v(trig) v(xdut.charge) v(valid) v(xdut.sh) v(xdut.hold) v(out)"
-    set columns [lmap name {time v(vdd_dc) v(trig) v(xdut.charge) v(valid) v(xdut.sh) v(xdut.hold) v(out)} {
-        dict get $waves $name
-    }]
-    for {set i 0} {$i < [llength [lindex $columns 0]]} {incr i} {
-        set row [lmap column $columns {lindex $column $i}]
-        if {$i >= 7} { lset row 7 $held_value }
+# Writes a channel run as the deck would: a drawn 1 p.e. event at 220 ns
+# whose HOLD ends at 3029.5 ns and RESET at 3189.5 ns, then a drawn 3 p.e.
+# event at 3.4 us. The sequencer's unknown flag rises at unknown_at if one
+# is given.
+proc write_events {directory held_1pe held_3pe {unknown_at ""}} {
+    set names {time v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.sh) v(xdut.hold) v(out) v(xdut.xseq.unknown)}
+    set rows {}
+    foreach delay {180e-9 3.36e-6} held [list $held_1pe $held_3pe] {
+        set waves [synthetic_event $delay]
+        set count [llength [dict get $waves time]]
+        for {set i [expr {$delay == 180e-9 ? 0 : 1}]} {$i < $count} {incr i} {
+            set row {}
+            foreach name $names {
+                switch -- $name {
+                    v(xdut.clear)        { lappend row 0 }
+                    v(xdut.xseq.unknown) { lappend row 0 }
+                    v(out)               { lappend row [expr {$i >= 7 ? $held : 0.25}] }
+                    default              { lappend row [lindex [dict get $waves $name] $i] }
+                }
+            }
+            lappend rows $row
+        }
+        if {$delay == 180e-9} {
+            foreach {time clear} {3029e-9 0 3030e-9 1.8 3189e-9 1.8 3190e-9 0} {
+                lappend rows [list $time 1.8 0 0 $clear 0 0.25 0.302 $held 0]
+            }
+        }
+    }
+    if {$unknown_at ne ""} {
+        set rows [lmap row $rows {
+            if {[lindex $row 0] >= $unknown_at} { lset row 9 1.8 }
+            set row
+        }]
+    }
+    set file [open [file join $directory ch_events.dat] w]
+    puts $file [join $names " "]
+    foreach row $rows {
         puts $file [join $row " "]
     }
+    close $file
+    set file [open [file join $directory settings.txt] w]
+    puts $file "pulse_1pe 220e-9\npulse_3pe 3.4e-6"
     close $file
 }
 
@@ -215,53 +259,159 @@ proc run_post {bench directory} {
     return [list [dict get $options -code] $output]
 }
 
-test post-channel {gain and pedestal from two drawn events} -setup {
+test post-channel {gain, pedestal and sequence timing from two drawn events} -setup {
     set directory [makeDirectory post_channel]
-    write_event [file join $directory ch_1pe.dat] 0.29
-    write_event [file join $directory ch_3pe.dat] 0.37
+    write_events $directory 0.29 0.37
 } -body {
     lassign [run_post channel $directory] code output
     list $code [regexp {gain_mv_pe = 40\n} $output] [regexp {pedestal_mv = 250\n} $output] \
-        [regexp {peak_error_1pe_mv = 2\n} $output] [regexp {hold_delay_ns = 304.5\n} $output]
+        [regexp {peak_error_1pe_mv = 2\n} $output] [regexp {hold_delay_ns = 304.5\n} $output] \
+        [regexp {valid_delay_ns = 200\n} $output] [regexp {hold_length_ns = 2500\n} $output] \
+        [regexp {reset_length_ns = 160$} $output]
 } -cleanup {
     removeDirectory post_channel
-} -result {0 1 1 1 1}
+} -result {0 1 1 1 1 1 1 1}
 
-# One event of the power bench drawn by hand: 2 mA from 1.8 V, hold edge
-# at 500 ns, RESET from 3000 ns to 3160 ns.
-test post-power {power, HOLD and RESET lengths of a drawn event} -setup {
-    set directory [makeDirectory post_power]
+test post-channel-swapped {a 3 p.e. event held lower than 1 p.e. gives no gain} -setup {
+    set directory [makeDirectory post_swapped]
+    write_events $directory 0.37 0.29
+} -body {
+    lindex [run_post channel $directory] 0
+} -cleanup {
+    removeDirectory post_swapped
+} -result 1
+
+test post-unknown-logic {a sequencer output once unknown fails the run} -setup {
+    set directory [makeDirectory post_unknown]
+    write_events $directory 0.29 0.37 3.5e-6
+} -body {
+    lassign [run_post channel $directory] code output
+    list $code [string match {*unknown at 3.5*} $output]
+} -cleanup {
+    removeDirectory post_unknown
+} -result {1 1}
+
+test first-unknown {the flag's first rise, or nothing} -body {
+    set waves [dict create time {0 1e-9 2e-9 3e-9} v(vdd_dc) {1.8 1.8 1.8 1.8} \
+        v(xdut.xseq.unknown) {0 0 1.8 1.8}]
+    set clean [dict create time {0 1e-9} v(vdd_dc) {1.8 1.8} v(xdut.xseq.unknown) {0 0}]
+    list [measure::first_unknown $waves] [measure::first_unknown $clean]
+} -result {2e-9 {}}
+
+test first-unknown-missing {a run without the flag fails} -body {
+    measure::first_unknown [dict create time {0 1e-9} v(vdd_dc) {1.8 1.8}]
+} -returnCodes error -match glob -result {no vector*}
+
+# One event of the power bench drawn by hand: pulse at 200 ns, hold edge
+# at 500 ns, RESET from 3000 ns to 3160 ns. Over the event the channel
+# draws 2 mA from 1.8 V and the sequencer 0.5 mA of it. Before the pulse
+# and after RESET both draw more, which the averages must leave out.
+proc write_power {directory {sequencer_sign 1}} {
     set file [open [file join $directory pw_3pe.dat] w]
-    puts $file "time v(vdd_dc) i(vsupply) v(trig) v(xdut.charge) v(xdut.clear) v(valid)"
+    puts $file "time v(vdd_dc) i(vsupply) i(v.xdut.xseq.vgates) v(trig) v(xdut.charge) v(xdut.clear) v(valid)"
     foreach row {
-        {0        1.8 -2e-3 0   1.8 1.8 0}
-        {240e-9   1.8 -2e-3 0   1.8 0   0}
-        {250e-9   1.8 -2e-3 1.8 1.8 0   0}
-        {499e-9   1.8 -2e-3 1.8 1.8 0   0}
-        {501e-9   1.8 -2e-3 1.8 0   0   0}
-        {2999e-9  1.8 -2e-3 0   0   0   1.8}
-        {3001e-9  1.8 -2e-3 0   1.8 1.8 0}
-        {3159e-9  1.8 -2e-3 0   1.8 1.8 0}
-        {3161e-9  1.8 -2e-3 0   1.8 0   0}
-        {3300e-9  1.8 -2e-3 0   1.8 0   0}
+        {0         1.8 -4e-3 1.5e-3 0   1.8 1.8 0}
+        {199e-9    1.8 -4e-3 1.5e-3 0   1.8 0   0}
+        {200e-9    1.8 -2e-3 0.5e-3 0   1.8 0   0}
+        {240e-9    1.8 -2e-3 0.5e-3 0   1.8 0   0}
+        {250e-9    1.8 -2e-3 0.5e-3 1.8 1.8 0   0}
+        {499e-9    1.8 -2e-3 0.5e-3 1.8 1.8 0   0}
+        {501e-9    1.8 -2e-3 0.5e-3 1.8 0   0   0}
+        {2999e-9   1.8 -2e-3 0.5e-3 0   0   0   1.8}
+        {3001e-9   1.8 -2e-3 0.5e-3 0   1.8 1.8 0}
+        {3159e-9   1.8 -2e-3 0.5e-3 0   1.8 1.8 0}
+        {3161e-9   1.8 -2e-3 0.5e-3 0   1.8 0   0}
+        {3162e-9   1.8 -3e-3 1.5e-3 0   1.8 0   0}
+        {3300e-9   1.8 -3e-3 1.5e-3 0   1.8 0   0}
     } {
+        lset row 3 [expr {$sequencer_sign * [lindex $row 3]}]
         puts $file [join $row " "]
     }
     close $file
+    set file [open [file join $directory settings.txt] w]
+    puts $file "pulse_3pe 200e-9"
+    close $file
+}
+
+test post-power {power over the event, HOLD and RESET lengths of a drawn event} -setup {
+    set directory [makeDirectory post_power]
+    write_power $directory
 } -body {
     lassign [run_post power $directory] code output
-    list $code [regexp {power_mw = 3.6\n} $output] [regexp {hold_length_ns = 2500\n} $output] \
-        [regexp {reset_length_ns = 160$} $output]
+    list $code [regexp {power_mw = 3.6\n} $output] [regexp {sequencer_power_mw = 0.9\n} $output] \
+        [regexp {hold_length_ns = 2500\n} $output] [regexp {reset_length_ns = 160$} $output]
 } -cleanup {
     removeDirectory post_power
-} -result {0 1 1 1}
+} -result {0 1 1 1 1}
+
+test post-power-sign {a sequencer current of the wrong sign fails} -setup {
+    set directory [makeDirectory post_power_sign]
+    write_power $directory -1
+} -body {
+    lassign [run_post power $directory] code output
+    list $code [string match {*wrong sign*} $output]
+} -cleanup {
+    removeDirectory post_power_sign
+} -result {1 1}
+
+# The gate-level channel run: the drawn events of write_events with the
+# supply currents added, 3 mA for the channel and 0.5 mA for the sequencer
+# after the 1 p.e. pulse, 4 mA and 1 mA before it.
+proc write_gate_events {directory held_1pe held_3pe} {
+    write_events $directory $held_1pe $held_3pe
+    set file [open [file join $directory ch_events.dat] r]
+    set lines [split [string trim [read $file]] "\n"]
+    close $file
+    set file [open [file join $directory cg_events.dat] w]
+    puts $file "[lindex $lines 0] i(vsupply) i(v.xdut.xseq.vgates)"
+    foreach line [lrange $lines 1 end] {
+        set early [expr {[lindex $line 0] < 220e-9}]
+        puts $file "$line [expr {$early ? -4e-3 : -3e-3}] [expr {$early ? 1e-3 : 0.5e-3}]"
+    }
+    close $file
+    file delete [file join $directory ch_events.dat]
+}
+
+test post-channel-gates {figures of the gate-level channel run} -setup {
+    set directory [makeDirectory post_gates]
+    write_gate_events $directory 0.29 0.37
+} -body {
+    lassign [run_post channel_gates $directory] code output
+    list $code [regexp {\ngain_mv_pe = 40\n} $output] [regexp {pedestal_mv = 250\n} $output] \
+        [regexp {held_1pe_mv = 290\n} $output] [regexp {held_3pe_mv = 370\n} $output] \
+        [regexp {peak_error_1pe_mv = 2\n} $output] [regexp {\nhold_delay_ns = 304.5\n} $output] \
+        [regexp {\nvalid_delay_ns = 200\n} $output] [regexp {sequencer_power_mw = 0.9$} $output]
+} -cleanup {
+    removeDirectory post_gates
+} -result {0 1 1 1 1 1 1 1 1}
+
+test post-channel-gates-swapped {a 3 p.e. event held lower than 1 p.e. gives no gain} -setup {
+    set directory [makeDirectory post_gates_swapped]
+    write_gate_events $directory 0.37 0.29
+} -body {
+    lindex [run_post channel_gates $directory] 0
+} -cleanup {
+    removeDirectory post_gates_swapped
+} -result 1
+
+test post-channel-gates-missing {a run without the probe current fails} -setup {
+    set directory [makeDirectory post_gates_missing]
+    write_events $directory 0.29 0.37
+    file rename [file join $directory ch_events.dat] [file join $directory cg_events.dat]
+} -body {
+    lassign [run_post channel_gates $directory] code output
+    list $code [string match {*no vector i(vsupply)*} $output]
+} -cleanup {
+    removeDirectory post_gates_missing
+} -result {1 1}
 
 test post-missing {a missing waveform fails the post script} -setup {
     set directory [makeDirectory post_missing]
-    write_event [file join $directory ch_1pe.dat] 0.29
+    write_events $directory 0.29 0.37
+    file delete [file join $directory ch_events.dat]
 } -body {
     lassign [run_post channel $directory] code output
-    list $code [string match {*ch_3pe.dat is missing*} $output]
+    list $code [string match {*ch_events.dat is missing*} $output]
 } -cleanup {
     removeDirectory post_missing
 } -result {1 1}
@@ -272,11 +422,10 @@ test post-unknown {an unknown bench fails} -body {
 
 test post-settings-garbled {an unreadable settings line fails} -setup {
     set directory [makeDirectory post_settings]
-    file copy [file join $cases settings_garbled.txt] [file join $directory settings.txt]
-    write_event [file join $directory rm_lone.dat] 0.29
-    write_event [file join $directory rm_after.dat] 0.29
+    write_events $directory 0.29 0.37
+    file copy -force [file join $cases settings_garbled.txt] [file join $directory settings.txt]
 } -body {
-    lassign [run_post rearm $directory] code output
+    lassign [run_post channel $directory] code output
     list $code [string match {*unreadable line*} $output]
 } -cleanup {
     removeDirectory post_settings

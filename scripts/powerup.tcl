@@ -1,0 +1,133 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------------
+# powerup.tcl   channel start-up against its operating point
+# ------------------------------------------------------------------------
+# Usage: tclsh scripts/powerup.tcl, as a sign-off command bench. The
+# ramp lasts POWERUP_RAMP seconds, 1 us unless that is set.
+
+source [file join [file dirname [file normalize [info script]]] bench_post.tcl]
+
+# Two simulations are needed, because the co-simulated logic can be
+# loaded only once a process: the operating point of the channel held in
+# RESET, and the ramp itself with the logic acting.
+proc require_environment {} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+}
+
+proc write_deck {name logic control} {
+    set lines [list "* shipeak power-up bench, $name" \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        ".include bench/fixture.spice" \
+        ".include $logic" \
+        {*}$control ".end"]
+    set path [file join $::run_dir $name.sp]
+    set handle [open $path w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    return $path
+}
+
+# ngspice runs from the project's root, where the fixture's includes lie.
+proc simulate {name path} {
+    set log [file join $::run_dir $name.log]
+    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+        error "ngspice failed on $name: see $log"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^Error.*$} $text line]} {
+        error "$name: $line"
+    }
+    return $text
+}
+
+# The logic view with the project's root written in, since no sign-off
+# deck substitution reaches a command bench's own decks.
+proc cosim_view {root} {
+    set handle [open [file join $root bench sequencer_cosim.spice] r]
+    set text [read $handle]
+    close $handle
+    set text [string map [list {$ROOT} $root build/port_cells.spice $root/build/port_cells.spice] $text]
+    set path [file join $::run_dir sequencer_cosim.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc operating_value {text name} {
+    if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+        error "operating point gave no $name"
+    }
+    return $value
+}
+
+proc main {} {
+    require_environment
+    set ::run_dir $::env(SIGNOFF_DIR)
+    set root [pwd]
+    set ramp [expr {[info exists ::env(POWERUP_RAMP)] ? $::env(POWERUP_RAMP) : 1e-6}]
+
+    # ------------------------------------------------------------ timing
+    # rst_n is held 6 us past the ramp, which the filters' start-up path
+    # needs, then two 1 p.e. events follow 1.5 us apart.
+    set release  [expr {$ramp + 6e-6}]
+    set scan_end [expr {$release - 0.5e-6}]
+    set first    [expr {$release + 0.4e-6}]
+    set second   [expr {$first + 1.5e-6}]
+    set stop     [expr {$second + 0.75e-6}]
+
+    # ------------------------------------------------------------ operating point
+    set nodes {csa_out xdut.csa_out baseline xdut.sh pedestal out}
+    set control {.control op}
+    foreach {name node} $nodes {
+        lappend control "let $name = v($node)" "echo \"$name = \$&$name\""
+    }
+    lappend control .endc
+    set text [simulate op [write_deck op bench/sequencer_reset.spice $control]]
+    foreach {name node} $nodes {
+        set operating($name) [operating_value $text $name]
+    }
+
+    # ------------------------------------------------------------ ramp
+    set saved {v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.csa_out)
+        v(xdut.sh) v(xdut.hold) v(out) v(xdut.xseq.unknown)}
+    set control [list ".save [join $saved]" .control \
+        "set wr_singlescale" "set wr_vecnames" \
+        "alterparam ramp_from = 0" "alterparam ramp_time = $ramp" \
+        "alterparam rstoff = $release" "alterparam scan_end = $scan_end" \
+        "alterparam code = 30" \
+        "alterparam npe1 = 1" "alterparam t1 = $first" \
+        "alterparam reset1 = [expr {$first + 0.8e-6}]" \
+        "alterparam npe2 = 1" "alterparam t2 = $second" \
+        reset "tran 0.5n $stop 0 0.5n" "wrdata [file join $::run_dir powerup.dat] [join $saved]" .endc]
+    simulate ramp [write_deck ramp [cosim_view $root] $control]
+
+    # ------------------------------------------------------------ figures
+    set waves [load powerup]
+    set times [measure::wave $waves time]
+    set at [expr {$release - 10e-9}]
+    foreach {name node} $nodes {
+        set values [measure::wave $waves v($node)]
+        set error [expr {[measure::value_at $times $values $at] - $operating($name)}]
+        figure ${name}_operating_mv [expr {1e3 * $operating($name)}]
+        figure ${name}_settle_mv    [expr {1e3 * abs($error)}]
+        figure ${name}_settled_us   [expr {1e6 * [measure::settled $times $values $operating($name) 5e-3 $at]}]
+    }
+    set lone [measure::event $waves $second]
+    set start [measure::event $waves $first]
+    event_timing first $start
+    event_timing lone $lone
+    figure first_event_error_mv [expr {1e3 * abs([dict get $start held] - [dict get $lone held])}]
+}
+
+if {[catch main message]} {
+    puts stderr "powerup.tcl: $message"
+    exit 1
+}
