@@ -225,18 +225,46 @@ with which the RESET to ARMED edge passed at ff_hot in a run of the
 sequencer alone. Inside the channel the counters still go wrong (note
 4.7), so this change did not remove the cause.
 
-4.7 Sequencer counts wrongly inside the channel (open)
-------------------------------------------------------
+4.7 Sequencer counts wrongly inside the channel
+-----------------------------------------------
 
 With the binary state code, the sequencer alone counted correctly at
-ff_hot (valid 200.0 ns after the hold edge, with the channel decks'
-0.5 ns maximum step), but inside the whole channel the counters still
-went wrong in some runs. At tt the power bench timed RESET at 100 ns
-instead of 160 ns, and the pileup bench's 2 µs window closed after
-595 ns. At ff_hot valid came 180 ns after the hold edge and HOLD lasted
-230 cycles. In the pileup case the window closed two cycles after trig
-fell, which points at the trigger path (trig, its clock buffer and the
-window flip-flop) disturbing the counter, but the cause has not been
-found. The affected rows stand in signoff/pending. The next steps are
-a run with the sequencer's internal nets saved around the failing edge,
-and the netlist of the stock flow with its clock tree and hold repair.
+ff_hot, but inside the whole channel the counters went wrong in some
+runs: RESET timed at 100 ns instead of 160 ns, a 2 µs window closed
+after 595 ns, and valid came 180 ns after the hold edge. The state and
+counter nets of a pile-up run at tt were saved around the failing edges.
+ngspice's step grew to 0.4 ns across a clock edge, so the flip-flops
+switched inside one step and their outputs rang by 70 to 80 mV after
+each edge. The default chgtol of 1e-14 C is larger than the charge on a
+cell's femtofarad nodes, so the truncation-error check never limited the
+step there. The logic was never at fault, and notes 4.5 and 4.6 treated
+symptoms of the same cause. Runs that simulate the cells as transistors
+now set step control fit for such nodes (section 5), and every other
+whole-channel run co-simulates the gate netlist in Icarus (note 4.8).
+Each whole-channel bench prints the hold-edge and valid delays of every
+event it ran, and the channel bench times HOLD and RESET at every corner.
+
+4.8 Co-simulated logic loads once a process
+-------------------------------------------
+
+The first co-simulated channel deck ran an operating point and then a
+transient, and the transient reported "mismatched XSPICE/co-simulator
+input counts: 11/0" with every sequencer output low. Icarus' VVP engine
+inside d_cosim runs once a process and cannot be reloaded by a second
+analysis or by reset. Each whole-channel deck is therefore a single
+transient holding a train of events. A 20 ns reset pulse ends an event
+once its held value is read, the hold code can change between events,
+and the discriminator threshold is sampled from the shaper baseline by a
+bench switch that opens at 50 ns, in place of the operating point that
+set it before. The power-up bench, which needs the operating point, is a
+command bench that runs it in a process of its own.
+
+4.9 Ignored pulses that were not ignored
+----------------------------------------
+
+In the first event train of the re-arm bench, the two 12.5 p.e. pulses
+meant to rise inside RESET were placed 40 ns before RESET ended. The
+trigger follows a 12.5 p.e. pulse by 44 ns at tt, and RESET ends 194 ns
+after a reset pulse, so both triggers rose just after RESET and opened
+windows. The pulses now come 80 ns after the reset pulse, about 70 ns
+before RESET ends, and the ignored_in_reset row checks both.

@@ -15,26 +15,34 @@ XCpb    pb    vdd               sky130_fd_pr__cap_mim_m3_1  w=8   l=8
 * ---------------------------------------------------------------- input stage
 * 60 uA tail, lvt pair for an input down to 0.2 V
 XMtail  tail  pb    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=60   l=1    ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMinp   outa  in    tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=20   l=1    ad=5.8  as=5.8  pd=40.58  ps=40.58
-XMinn   outb  vth   tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=20   l=1    ad=5.8  as=5.8  pd=40.58  ps=40.58
+XMinp   outa  in    tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=40   l=1    ad=11.6 as=11.6 pd=80.58  ps=80.58
+XMinn   outb  vth   tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=40   l=1    ad=11.6 as=11.6 pd=80.58  ps=80.58
 
-* ---------------------------------------------------------------- decision loads
-* The cross-coupled pair is 1.14 times wider than the diodes, which gives
-* about 15 mV of hysteresis. The loads are kept wide for a low Vgs, so the
-* pair stays saturated at an input of 0.25 V, and no shorter than 0.7 um,
-* because their output conductance eats the positive feedback and at ff_hot
-* the hysteresis collapsed with 0.5 um devices.
-XMda    outa  outa  vss   vss   sky130_fd_pr__nfet_01v8     w=7    l=0.7  ad=2.03 as=2.03 pd=14.58  ps=14.58
-XMdb    outb  outb  vss   vss   sky130_fd_pr__nfet_01v8     w=7    l=0.7  ad=2.03 as=2.03 pd=14.58  ps=14.58
-XMxa    outa  outb  vss   vss   sky130_fd_pr__nfet_01v8     w=8    l=0.7  ad=2.32 as=2.32 pd=16.58  ps=16.58
-XMxb    outb  outa  vss   vss   sky130_fd_pr__nfet_01v8     w=8    l=0.7  ad=2.32 as=2.32 pd=16.58  ps=16.58
+* ---------------------------------------------------------------- loads
+* The cross-coupled pair is 0.6 times the diodes' width, so it raises the
+* first stage's gain but has no second stable state of its own. lvt and wide
+* for a low Vgs, so the pair stays saturated at an input of 0.25 V.
+XMda    outa  outa  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=18.8 l=1.4  ad=5.45 as=5.45 pd=38.18  ps=38.18
+XMdb    outb  outb  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=18.8 l=1.4  ad=5.45 as=5.45 pd=38.18  ps=38.18
+XMxa    outa  outb  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=11.2 l=1.4  ad=3.25 as=3.25 pd=23.38  ps=23.38
+XMxb    outb  outa  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=11.2 l=1.4  ad=3.25 as=3.25 pd=23.38  ps=23.38
+
+* ---------------------------------------------------------------- hysteresis
+* A 2 uA sink is steered by the output onto the load of the side that has
+* to lose, so the input must pass the threshold by 2 uA over the pair's gm
+* either way. Hysteresis from a cross-coupled ratio of 1.14 moved by 4.5 mV
+* rms with load mismatch, down to 1.3 mV in one sample.
+XMhs    nh    ib    vss   vss   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58   ps=4.58
+XMha    outa  trig  nh    vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58   ps=2.58
+XMhb    outb  n2    nh    vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58   ps=2.58
 
 * ---------------------------------------------------------------- second stage
-* a third of the load current, mirrored to one side
-XMoa    mir   outa  vss   vss   sky130_fd_pr__nfet_01v8     w=2.1  l=0.7  ad=0.61 as=0.61 pd=4.78   ps=4.78
-XMob    sec   outb  vss   vss   sky130_fd_pr__nfet_01v8     w=2.1  l=0.7  ad=0.61 as=0.61 pd=4.78   ps=4.78
-XMpm    mir   mir   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16 as=1.16 pd=8.58   ps=8.58
-XMps    sec   mir   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16 as=1.16 pd=8.58   ps=8.58
+* Long devices, because the mirror and sec sit at different drain voltages
+* at the trip point and short ones turn that into an offset.
+XMoa    mir   outa  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=6    l=2    ad=1.74 as=1.74 pd=12.58  ps=12.58
+XMob    sec   outb  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=6    l=2    ad=1.74 as=1.74 pd=12.58  ps=12.58
+XMpm    mir   mir   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16 as=1.16 pd=8.58   ps=8.58
+XMps    sec   mir   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16 as=1.16 pd=8.58   ps=8.58
 
 * ---------------------------------------------------------------- output buffer
 XMi1p   n1    sec   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58   ps=2.58

@@ -1,0 +1,3 @@
+[[spec]]
+name = "margin"
+figure = loop.pm_deg
