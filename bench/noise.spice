@@ -1,6 +1,6 @@
 * shipeak noise bench
 * ------------------------------------------------------------------------
-* noise.spice   1 p.e. peak over rms output noise
+* noise.spice   1 p.e. peak over rms noise, shaper and out
 * ------------------------------------------------------------------------
 .include spice/sipm.spice
 
@@ -42,16 +42,29 @@ noise v(so) vref dec 20 1k 1g
 setplot noise2
 let noise_rms_uv = onoise_total*1e6
 
+* noise at out, detector tracking
+noise v(bo) vref dec 20 1k 1g
+setplot noise4
+let noise_out_rms_uv = onoise_total*1e6
+
 * 1 p.e. response
-save so
+save so bo
 tran 0.2n 450n
 meas tran vbase avg v(so) from=20n to=48n
 meas tran vpeak max v(so) from=50n to=450n
+meas tran obase avg v(bo) from=20n to=48n
+meas tran opeak max v(bo) from=50n to=450n
 let peak_1pe_mv = (vpeak - vbase)*1000
 let snr_1pe = peak_1pe_mv*1000/noise2.noise_rms_uv
 let noise_rms_uv = noise2.noise_rms_uv
+let peak_out_1pe_mv = (opeak - obase)*1000
+let snr_out_1pe = peak_out_1pe_mv*1000/noise4.noise_out_rms_uv
+let noise_out_rms_uv = noise4.noise_out_rms_uv
 echo "noise_rms_uv = $&noise_rms_uv"
 echo "peak_1pe_mv = $&peak_1pe_mv"
 echo "snr_1pe = $&snr_1pe"
+echo "noise_out_rms_uv = $&noise_out_rms_uv"
+echo "peak_out_1pe_mv = $&peak_out_1pe_mv"
+echo "snr_out_1pe = $&snr_out_1pe"
 .endc
 .end

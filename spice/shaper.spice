@@ -1,6 +1,6 @@
 * shipeak CR-RC shaper
 * ------------------------------------------------------------------------
-* shaper.spice   inverting CR-RC shaper with pole-zero cancellation
+* shaper.spice   inverting shaper, preamplifier and SiPM tails cancelled
 * ------------------------------------------------------------------------
 
 .subckt shaper vdd vss in out vsh ib
@@ -31,16 +31,31 @@ XRz     cz    oo    vss         sky130_fd_pr__res_high_po   w=1    l=6
 * stability bench breaks the loop.
 Vloop   oo    out   0
 
-* ---------------------------------------------------------------- CR-RC network
+* ---------------------------------------------------------------- input network
 * Rpz Cd equals the preamplifier's Rf Cf (500 ns), which cancels its tail.
+* Rs 111 kOhm, Cd 0.50 pF, Rpz 1.00 MOhm at tt
 XRs     in    nd    vss         sky130_fd_pr__res_high_po   w=0.35 l=110.7
 XCd     nd    sum               sky130_fd_pr__cap_mim_m3_1  w=15.73 l=15.73
 XRpz    nd    sum   vss         sky130_fd_pr__res_high_po   w=0.35 l=1004
-XRf     sum   out   vss         sky130_fd_pr__res_high_po   w=0.35 l=714
-XCf     sum   out               sky130_fd_pr__cap_mim_m3_1  w=5.9  l=5.9
+
+* ---------------------------------------------------------------- feedback T
+* The T puts a zero at (Ra || Rb)(Ca + Cb + Csh) = 176 ns on the SiPM's
+* 150 ns decay, which otherwise held trig for 900 ns after a full-scale
+* pulse. Ra Ca = Rb Cb = 110 ns and (Rs || Rpz) Cd = 49 ns then shape it.
+* The zero is set long to centre the residual tail over the RC corners
+* (about 21%). Faster poles release trig sooner but cost SNR, because the
+* zero also lifts the preamplifier's white noise. (Ra + Rb) / (Rs + Rpz)
+* stays at 0.64, the DC gain that sets the 0.25 V baseline from vsh.
+* Ra, Rb 355 kOhm, Ca, Cb 309 fF, Csh 371 fF at tt
+XRa     sum   fb    vss         sky130_fd_pr__res_high_po   w=0.35 l=355.5
+XCa     sum   fb                sky130_fd_pr__cap_mim_m3_1  w=12.29 l=12.29
+XRb     fb    out   vss         sky130_fd_pr__res_high_po   w=0.35 l=355.5
+XCb     fb    out               sky130_fd_pr__cap_mim_m3_1  w=12.29 l=12.29
+XCsh    fb    vss               sky130_fd_pr__cap_mim_m3_1  w=13.47 l=13.47
 
 * ---------------------------------------------------------------- wiring
 Cwsum   sum   vss   5f
+Cwfb    fb    vss   5f
 Cwout   out   vss   20f
 
 .ends shaper
