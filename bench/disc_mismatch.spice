@@ -27,7 +27,7 @@ Cw_sh   in     0      30f
 Cpkd    in     0      20f
 
 * ---------------------------------------------------------------- discriminator
-Xbias   vdd 0 ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf bias
+Xbias   vdd 0 ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf vdd bias
 Xdisc   vdd 0 in vth trig ib_disc disc
 
 * ---------------------------------------------------------------- trigger load

@@ -18,8 +18,8 @@ Varm    arm    0      {vdd}
 Vclear  clear  0      0
 
 * ---------------------------------------------------------------- channel front end
-Xbias   vdd 0 ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf bias
-Xcsa    vdd 0 in co vcm range ib_csa csa
+Xbias   vdd 0 ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf vdd bias
+Xcsa    vdd 0 in co vcm range ib_csa vdd csa
 Xsh     vdd 0 co so vsh ib_shaper shaper
 Xdisc   vdd 0 so vth trig ib_disc disc
 Xpkd    vdd 0 so hold hold charge arm clear ib_peakdet peakdet

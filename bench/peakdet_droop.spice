@@ -26,7 +26,7 @@ Vref     vref_s   0        1.2
 Rref     vref_s   vref     1k
 Ibias    ibias    0        10u
 Cibias   ibias    0        1p
-Xbias    vdd 0 ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf bias
+Xbias    vdd 0 ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf vdd bias
 
 * unused bias outputs into ground
 Vib_csa    ib_csa    0  0

@@ -23,8 +23,8 @@ Cvth     vth      0        1p
 Xdet     in       0        sipm
 
 * ---------------------------------------------------------------- channel without the sequencer
-Xbias    vdd 0 ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf  bias
-Xcsa     vdd 0 in csa_out vcm range ib_csa                                    csa
+Xbias    vdd 0 ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf vdd bias
+Xcsa     vdd 0 in csa_out vcm range ib_csa vdd csa
 Xshaper  vdd 0 csa_out sh vsh ib_shaper                                       shaper
 Xpd      vdd 0 sh hold hold charge arm clear ib_peakdet                       peakdet
 Xbuf     vdd 0 hold out ib_outbuf                                             outbuf

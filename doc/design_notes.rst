@@ -112,6 +112,26 @@ The output buffer passed 4 mVpp of a 100 mVpp supply ripple, mostly
 through the drain junction of its load PMOS into the 2 pF sample
 capacitor. Shorter and fewer load units halved it.
 
+2.8 Loop phase margin lost to wiring at na
+------------------------------------------
+
+The first drawn detector had a tracking phase margin of 37.1° at tt,
+against 55.2° on the schematic. With the 80 kΩ load, node na sets the
+loop's second pole, and its extraction showed 32 fF of wiring. Runs of
+the schematic with 30 fF added to one node at a time cost 14° on na,
+3.7° on nw, 1.7° on nc and under 1° on nd and tail. XMp2 now sits
+directly over XMn2 with a short metal3 riser between them, both are
+two-finger devices sharing the na drain, XRl's na end lies beside the
+riser, and the na tracks have a clear pitch either side. na carries
+10.5 fF and the margin is 48.7° at tt on the extracted netlist.
+
+2.9 Latch-up rule on the PMOS rows
+----------------------------------
+
+Magic's full rules reported LU.3 on the PMOS rows, whose top tap lay
+more than 15 µm from the lowest p-diffusion. Each PMOS row now has a tap
+on both sides.
+
 3. Bias, discriminator and sequencer
 ====================================
 
@@ -136,9 +156,9 @@ are wider and at least 0.7 µm long, and the pair is 20/1 µm.
 --------------------------------------
 
 At ff_hot a cross-coupled to diode ratio of 1.12 gave 8 mV of hysteresis
-and 1.2 gave 23 mV. The ratio is 1.14 (12 to 17.5 mV over the corners).
-Mismatch moves the ratio, and no mismatch run of the discriminator has
-been made yet.
+and 1.2 gave 23 mV. The ratio was set to 1.14 (12 to 17.5 mV over the
+corners). Mismatch moves the ratio, and note 3.7 records how that
+design failed its mismatch run and was replaced.
 
 3.4 Slow discriminator with long loads
 --------------------------------------
@@ -159,6 +179,49 @@ read with `read_liberty -lib` before the design.
 
 abc mapped some gates to lpflow isolation cells, which have extra supply
 pins. Both dfflibmap and abc now exclude `sky130_fd_sc_hd__lpflow_*`.
+
+3.7 Hysteresis lost to mismatch
+-------------------------------
+
+The hysteresis came from cross-coupled loads 1.14 times as wide as the
+diodes. In 30 mismatch samples its sigma was 4.2 to 4.6 mV at every
+corner, and one sample at ff_hot fell to 1.3 mV, because the ratio sat
+only 14% above the point where the hysteresis vanishes. The hysteresis
+now comes from a 2 µA sink that the output steers onto the load of the
+losing side, so the input must pass the threshold by that current over
+the pair's gm. The cross-coupled pair is kept at 0.6 of the diodes for
+gain, below its latching point. Over 30 samples a corner the hysteresis
+lies between 12.1 and 16.1 mV with a sigma of 0.55 mV. A wider pair
+(40/1 µm) and longer loads (1.4 µm) brought the offset sigma from 4.5 to
+2.8 mV, and the second-stage NMOS are 2 µm long, because a short mirror
+put the trip point more than 30 mV above vth.
+
+3.8 Trip points read from a ramp
+--------------------------------
+
+A slow ramp read too much hysteresis, because the decision slows near
+the trip point: 11.7 mV at 4 µV/ns and 11.2 mV at 1 µV/ns against
+10.9 mV from held steps, at ff_hot. The mismatch bench bisects each trip
+point with held steps instead.
+
+3.9 Trigger held by the SiPM decay after full scale
+---------------------------------------------------
+
+After a 12.5 p.e. pulse, trig stayed high for 886 ns at tt and 962 ns at
+ss_cold, so a 1 p.e. pulse 900 ns later opened no window. The shaper
+cancelled only the preamplifier's 500 ns RfCf, and the SiPM's 150 ns
+decay left about 1.1% of full scale at 900 ns, above the release level.
+Narrower hysteresis cannot help, because the exponential reaches a
+release 10 mV higher only about 100 ns sooner. The shaper's feedback is
+now a T (Ra, Rb with Ca, Cb across them and Csh from the middle to vss),
+whose zero at (Ra ∥ Rb)(Ca + Cb + Csh) = 176 ns cancels the decay and
+whose 110 ns poles shape the pulse. Ra + Rb equals the former feedback
+resistor, so the gain and the baseline are unchanged. The release fell
+to 720 to 795 ns over the corners, and the SNR rose at every corner. The
+zero is set above 150 ns so that the residual tail is spread over the
+±21% of the RC corners. Full cancellation into a 50 ns CR-RC was
+rejected, because the zero also lifts the preamplifier's white noise: a
+scratch bench of it gave an SNR of 12.3 at tt.
 
 4. Channel
 ==========

@@ -3,7 +3,7 @@
 * bias.spice   bias mirrors and filtered reference taps
 * ------------------------------------------------------------------------
 
-.subckt bias vdd vss ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf
+.subckt bias vdd vss ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf rst_n
 
 * ---------------------------------------------------------------- reference branch
 * The cascode gate sits one resistor drop (about 0.2 V) below the mirror gate,
@@ -64,6 +64,17 @@ XCsh1   vsh        vss             sky130_fd_pr__cap_mim_m3_1  w=29 l=29
 XCsh2   vsh        vss             sky130_fd_pr__cap_mim_m3_1  w=29 l=29
 XCsh3   vsh        vss             sky130_fd_pr__cap_mim_m3_1  w=29 l=29
 XCsh4   vsh        vss             sky130_fd_pr__cap_mim_m3_1  w=29 l=29
+
+* ---------------------------------------------------------------- start-up
+* While rst_n is low the filter resistors are bypassed, so vcm and vsh
+* charge from the ladder in about 1 us, where the vcm filter with the
+* preamplifier's decoupling would take about 80 us. Tap and filter sit at
+* one voltage once settled, so the open switches carry no current.
+XMstp   start      rst_n vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMstn   start      rst_n vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* wide for a few kOhm at 0.7 V from a 1.62 V gate, short for little charge
+XMbcm   tapcm      start vcm  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbsh   tapsh      start vsh  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---------------------------------------------------------------- wiring
 Cwcsa   ib_csa     vss   20f

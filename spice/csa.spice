@@ -3,7 +3,7 @@
 * csa.spice   charge-sensitive preamplifier, two ranges
 * ------------------------------------------------------------------------
 
-.subckt csa vdd vss in out vcm range ib
+.subckt csa vdd vss in out vcm range ib rst_n
 
 * ---------------------------------------------------------------- bias
 XMnref  ib    ib    vss   vss   sky130_fd_pr__nfet_01v8     w=16   l=4    ad=4.64  as=4.64  pd=32.58  ps=32.58
@@ -124,6 +124,15 @@ XMri_p  rangeb range vdd  vdd   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.2
 XMri_n  rangeb range vss  vss   sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58   ps=1.58
 XMrd_p  gsw   rangeb vdd  vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
 XMrd_n  gsw   rangeb vss  vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* ---------------------------------------------------------------- start-up reset
+* While rst_n is low the output is shorted to the input, so the amplifier
+* charges the detector's 320 pF to vcm itself. Through Rf alone that takes
+* about 25 us, with the output at the rail. Released, the switch's gate
+* sits 0.4 V or more below both its terminals.
+XMst_p  start rst_n vdd  vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26   ps=2.26
+XMst_n  start rst_n vss  vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
+XMrst   in    start out  vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * ---------------------------------------------------------------- wiring
 Cwin    in    vss   50f

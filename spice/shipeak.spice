@@ -9,10 +9,10 @@
 + out valid trig
 
 * ---------------------------------------------------------------- bias
-Xbias   vdd vss ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf  bias
+Xbias   vdd vss ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf rst_n  bias
 
 * ---------------------------------------------------------------- signal path
-Xcsa    vdd vss in csa_out vcm range ib_csa          csa
+Xcsa    vdd vss in csa_out vcm range ib_csa rst_n    csa
 Xshaper vdd vss csa_out sh vsh ib_shaper             shaper
 Xpd     vdd vss sh hold hold charge arm clear ib_peakdet  peakdet
 Xbuf    vdd vss hold out ib_outbuf                   outbuf
