@@ -76,6 +76,20 @@ crossings: sequencer layout
 	tclsh scripts/crossings.tcl table $(CROSSINGS) build/crossings doc/crossings.rst \
 	    signoff/shipeak.limits.toml signoff/shipeak.toml
 
+# ---------------------------------------------------------------- slow power-up
+# The power-up bench with a 100 us supply ramp, outside CI, at every corner
+# side by side. Each prints its figures on the last lines of its log.
+POWERUP_CORNERS := tt ss_cold ff_hot
+
+.PHONY: powerup-slow
+powerup-slow: sequencer layout
+	mkdir -p build/powerup_slow
+	for corner in $(POWERUP_CORNERS); do \
+	    POWERUP_RAMP=100e-6 signoff sim signoff/shipeak.toml powerup --corner $$corner \
+	        --out build/powerup_slow/$$corner < /dev/null > build/powerup_slow/$$corner.log 2>&1 & \
+	done; wait
+	head -n 1 build/powerup_slow/*.log
+
 # ---------------------------------------------------------------- tests
 tests:
 	tclsh tests/all.tcl

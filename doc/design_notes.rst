@@ -240,8 +240,8 @@ ignored and the window opened late. The benches now release rst_n at
 ngspice's device bypass cut a fifth of the run time, but with it the
 operating point put the preamplifier output at 0.10 V and the shaper at
 0.90 V, a state from which the channel never recovered. Bypass is not
-used. A second stable state of the preamplifier at power-up is not ruled
-out by this, and the power-up transient stands in signoff/pending.
+used. A second stable state of the preamplifier at power-up was not ruled
+out by this, so start-up is shown by the power-up bench (note 4.10).
 
 4.3 Second event on the tail of the first
 -----------------------------------------
@@ -331,3 +331,26 @@ trigger follows a 12.5 p.e. pulse by 44 ns at tt, and RESET ends 194 ns
 after a reset pulse, so both triggers rose just after RESET and opened
 windows. The pulses now come 80 ns after the reset pulse, about 70 ns
 before RESET ends, and the ignored_in_reset row checks both.
+
+4.10 Start-up took tens of microseconds
+---------------------------------------
+
+The first power-up run ramped the supply in 1 µs and held rst_n low for
+6 µs more. When rst_n rose, the preamplifier output sat at the rail
+(1.79 V) and the shaper at 17 mV, against 0.70 V and 0.26 V at the
+operating point. It was no second stable state but two slow paths: the
+vcm filter, 80 µs with the preamplifier's decoupling, and the detector's
+320 pF, which the preamplifier charges only through its 124 kΩ feedback
+resistor, about 25 µs with its output at the rail. While rst_n is low,
+the bias block now bypasses both filter resistors, and the preamplifier
+shorts its output to its input, so it charges the detector itself.
+
+At ss_cold the same run still failed. The nets of the bias block,
+preamplifier and shaper were saved over the ramp: the preamplifier's ib
+node carries the 120 pF of its folding sinks' gates, which its 20 µA
+charges in 4.5 µs, and only then did the amplifier drive its output, to
+the rail. The NMOS reset switch then conducted too little at 0.7 V from
+a 1.62 V gate to pull it back. The reset switch is now a transmission
+gate, and rst_n must stay low for 10 µs after the supply is up. A boost
+of the ib current while rst_n is low was tried and dropped, because it
+unbalanced the amplifier and the release kicked its output to the rail.

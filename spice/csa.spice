@@ -128,11 +128,13 @@ XMrd_n  gsw   rangeb vss  vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.2
 * ---------------------------------------------------------------- start-up reset
 * While rst_n is low the output is shorted to the input, so the amplifier
 * charges the detector's 320 pF to vcm itself. Through Rf alone that takes
-* about 25 us, with the output at the rail. Released, the switch's gate
-* sits 0.4 V or more below both its terminals.
+* about 25 us, with the output at the rail. A transmission gate, because
+* an NMOS alone barely conducts at 0.7 V from 1.62 V at ss_cold. Released,
+* each gate sits 0.4 V or more beyond both terminals.
 XMst_p  start rst_n vdd  vdd    sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26   ps=2.26
 XMst_n  start rst_n vss  vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
-XMrst   in    start out  vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMrst_n in    start out  vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMrst_p in    rst_n out  vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * ---------------------------------------------------------------- wiring
 Cwin    in    vss   50f
