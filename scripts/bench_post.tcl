@@ -199,16 +199,30 @@ proc supply_power {waves from to} {
     return [list [expr {-$channel * $supply}] [expr {$gates * $supply}]]
 }
 
-# The sequencer as transistors: 1 p.e., read and ended by a reset pulse,
-# then 3 p.e. after the RESET that follows.
+# The sequencer as transistors: lone 1 and 3 p.e. events, each in a run
+# of its own from power-up. The sequencer's power is averaged over both
+# runs from the pulse on.
 proc post_channel_gates {} {
-    set waves [load_gates cg_events]
-    set events [events $waves {1pe 3pe}]
+    set runs {}
+    set events {}
+    foreach name {1pe 3pe} {
+        set waves [load_gates cg_$name]
+        set event [measure::event $waves [setting pulse_$name]]
+        event_timing $name $event
+        dict set events $name $event
+        lappend runs $waves [setting pulse_$name]
+    }
     set one [dict get $events 1pe]
     set three [dict get $events 3pe]
     lassign [measure::gain_pedestal 1 [dict get $one held] 3 [dict get $three held]] gain pedestal
-    set times [measure::wave $waves time]
-    lassign [supply_power $waves [setting pulse_1pe] [lindex $times end]] channel_power sequencer_power
+    set energy 0.0
+    set duration 0.0
+    foreach {waves pulse} $runs {
+        set end [lindex [measure::wave $waves time] end]
+        lassign [supply_power $waves $pulse $end] channel_power sequencer_power
+        set energy [expr {$energy + $sequencer_power * ($end - $pulse)}]
+        set duration [expr {$duration + $end - $pulse}]
+    }
     figure gain_mv_pe         [expr {1e3 * $gain}]
     figure pedestal_mv        [expr {1e3 * $pedestal}]
     figure held_1pe_mv        [expr {1e3 * [dict get $one held]}]
@@ -216,7 +230,7 @@ proc post_channel_gates {} {
     figure peak_error_1pe_mv  [expr {1e3 * abs([dict get $one peak_error])}]
     figure hold_delay_ns      [expr {1e9 * ([dict get $one hold_edge] - [dict get $one trigger])}]
     figure valid_delay_ns     [expr {1e9 * ([dict get $one valid_edge] - [dict get $one hold_edge])}]
-    figure sequencer_power_mw [expr {1e3 * $sequencer_power}]
+    figure sequencer_power_mw [expr {1e3 * $energy / $duration}]
 }
 
 # Power is averaged from the pulse to the end of the RESET that follows

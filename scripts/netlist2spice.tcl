@@ -168,6 +168,10 @@ lappend out "* sequencer.spice   sky130_fd_sc_hd gates of the sequencer"
 lappend out "* ------------------------------------------------------------------------"
 lappend out ""
 lappend out ".subckt sequencer [join $top_ports]"
+lappend out ""
+lappend out "* supply current probe of the gates"
+lappend out "Vgates vdd vdd_gates 0"
+lappend out ""
 
 set used {}
 foreach entry $instances {
@@ -177,7 +181,7 @@ foreach entry $instances {
     set nodes {}
     foreach port $kit_ports($cell) {
         switch -- $port {
-            VPWR - VPB { lappend nodes vdd }
+            VPWR - VPB { lappend nodes vdd_gates }
             VGND - VNB { lappend nodes vss }
             default {
                 if {[info exists pin_net($port)] && $pin_net($port) ne ""} {

@@ -77,10 +77,11 @@ proc main {} {
     # ------------------------------------------------------------ timing
     # rst_n is held 10 us past the ramp: the preamplifier's bias node takes
     # 4.5 us at ss_cold, and vcm 4 us more through the filters' start-up
-    # path. Two 1 p.e. events follow, 1.5 us apart.
+    # path, which opens 0.35 us after rst_n rises. Two 1 p.e. events
+    # follow, 1.5 us apart.
     set release  [expr {$ramp + 10e-6}]
     set scan_end [expr {$release - 0.5e-6}]
-    set first    [expr {$release + 0.4e-6}]
+    set first    [expr {$release + 1e-6}]
     set second   [expr {$first + 1.5e-6}]
     set stop     [expr {$second + 0.75e-6}]
 

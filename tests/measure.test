@@ -354,22 +354,37 @@ test post-power-sign {a sequencer current of the wrong sign fails} -setup {
     removeDirectory post_power_sign
 } -result {1 1}
 
-# The gate-level channel run: the drawn events of write_events with the
-# supply currents added, 3 mA for the channel and 0.5 mA for the sequencer
-# after the 1 p.e. pulse, 4 mA and 1 mA before it.
+# The gate-level channel runs: the drawn event at 220 ns, once holding
+# 1 p.e. and once 3 p.e., each in a file of its own with the supply
+# currents. The channel draws 3 mA and the sequencer 0.5 mA from the
+# pulse on in the 1 p.e. run and 1 mA in the 3 p.e. run, both more before
+# the pulse.
 proc write_gate_events {directory held_1pe held_3pe} {
-    write_events $directory $held_1pe $held_3pe
-    set file [open [file join $directory ch_events.dat] r]
-    set lines [split [string trim [read $file]] "\n"]
-    close $file
-    set file [open [file join $directory cg_events.dat] w]
-    puts $file "[lindex $lines 0] i(vsupply) i(v.xdut.xseq.vgates)"
-    foreach line [lrange $lines 1 end] {
-        set early [expr {[lindex $line 0] < 220e-9}]
-        puts $file "$line [expr {$early ? -4e-3 : -3e-3}] [expr {$early ? 1e-3 : 0.5e-3}]"
+    set names {time v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.sh) v(xdut.hold) v(out) i(vsupply) i(v.xdut.xseq.vgates)}
+    foreach run {1pe 3pe} held [list $held_1pe $held_3pe] sequencer {0.5e-3 1e-3} {
+        set waves [synthetic_event 180e-9]
+        set file [open [file join $directory cg_$run.dat] w]
+        puts $file [join $names " "]
+        set count [llength [dict get $waves time]]
+        for {set i 0} {$i < $count} {incr i} {
+            set early [expr {$i == 0}]
+            set row {}
+            foreach name $names {
+                switch -- $name {
+                    v(xdut.clear)         { lappend row 0 }
+                    v(out)                { lappend row [expr {$i >= 7 ? $held : 0.25}] }
+                    i(vsupply)            { lappend row [expr {$early ? -4e-3 : -3e-3}] }
+                    i(v.xdut.xseq.vgates) { lappend row [expr {$early ? 2e-3 : $sequencer}] }
+                    default               { lappend row [lindex [dict get $waves $name] $i] }
+                }
+            }
+            puts $file [join $row " "]
+        }
+        close $file
     }
+    set file [open [file join $directory settings.txt] w]
+    puts $file "pulse_1pe 220e-9\npulse_3pe 220e-9"
     close $file
-    file delete [file join $directory ch_events.dat]
 }
 
 test post-channel-gates {figures of the gate-level channel run} -setup {
@@ -380,7 +395,7 @@ test post-channel-gates {figures of the gate-level channel run} -setup {
     list $code [regexp {\ngain_mv_pe = 40\n} $output] [regexp {pedestal_mv = 250\n} $output] \
         [regexp {held_1pe_mv = 290\n} $output] [regexp {held_3pe_mv = 370\n} $output] \
         [regexp {peak_error_1pe_mv = 2\n} $output] [regexp {\nhold_delay_ns = 304.5\n} $output] \
-        [regexp {\nvalid_delay_ns = 200\n} $output] [regexp {sequencer_power_mw = 0.9$} $output]
+        [regexp {\nvalid_delay_ns = 200\n} $output] [regexp {sequencer_power_mw = 1.35$} $output]
 } -cleanup {
     removeDirectory post_gates
 } -result {0 1 1 1 1 1 1 1 1}
@@ -397,12 +412,24 @@ test post-channel-gates-swapped {a 3 p.e. event held lower than 1 p.e. gives no 
 test post-channel-gates-missing {a run without the probe current fails} -setup {
     set directory [makeDirectory post_gates_missing]
     write_events $directory 0.29 0.37
-    file rename [file join $directory ch_events.dat] [file join $directory cg_events.dat]
+    file copy [file join $directory ch_events.dat] [file join $directory cg_1pe.dat]
+    file rename [file join $directory ch_events.dat] [file join $directory cg_3pe.dat]
 } -body {
     lassign [run_post channel_gates $directory] code output
     list $code [string match {*no vector i(vsupply)*} $output]
 } -cleanup {
     removeDirectory post_gates_missing
+} -result {1 1}
+
+test post-channel-gates-one-run {a missing 3 p.e. run fails} -setup {
+    set directory [makeDirectory post_gates_one]
+    write_gate_events $directory 0.29 0.37
+    file delete [file join $directory cg_3pe.dat]
+} -body {
+    lassign [run_post channel_gates $directory] code output
+    list $code [string match {*cg_3pe.dat is missing*} $output]
+} -cleanup {
+    removeDirectory post_gates_one
 } -result {1 1}
 
 test post-missing {a missing waveform fails the post script} -setup {
