@@ -354,3 +354,18 @@ a 1.62 V gate to pull it back. The reset switch is now a transmission
 gate, and rst_n must stay low for 10 µs after the supply is up. A boost
 of the ib current while rst_n is low was tried and dropped, because it
 unbalanced the amplifier and the release kicked its output to the rail.
+
+4.11 Reset pulses that disturbed the front end
+----------------------------------------------
+
+With the start-up path of note 4.10 driven straight from rst_n, the
+20 ns reset pulses that end an event in the whole-channel benches closed
+the preamplifier's reset gate while the preamplifier was still 0.8 µs
+into its 500 ns tail, and dumped Cf's charge into the shaper. The shaper
+baseline fell from 0.263 to 0.229 V and was still 10 mV low 260 ns
+later. Both blocks now take rst_n through 50 kΩ and 2 pF (0.1 µs), so a
+pulse shorter than about 60 ns leaves the start-up path open. A first
+choice of 0.5 µs kept the path closed until 350 ns after rst_n rose, past
+the first pulse of every bench at 220 ns, which then read 4 mV low and
+spoiled every figure that used it as a reference. 0.1 µs releases the
+path 70 ns after rst_n rises.

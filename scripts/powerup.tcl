@@ -77,7 +77,7 @@ proc main {} {
     # ------------------------------------------------------------ timing
     # rst_n is held 10 us past the ramp: the preamplifier's bias node takes
     # 4.5 us at ss_cold, and vcm 4 us more through the filters' start-up
-    # path, which opens 0.35 us after rst_n rises. Two 1 p.e. events
+    # path, which opens 70 ns after rst_n rises. Two 1 p.e. events
     # follow, 1.5 us apart.
     set release  [expr {$ramp + 10e-6}]
     set scan_end [expr {$release - 0.5e-6}]

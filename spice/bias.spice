@@ -70,9 +70,9 @@ XCsh4   vsh        vss             sky130_fd_pr__cap_mim_m3_1  w=29 l=29
 * charge from the ladder in about 1 us, where the vcm filter with the
 * preamplifier's decoupling would take about 80 us. Tap and filter sit at
 * one voltage once settled, so the open switches carry no current.
-* rst_n reaches the switches through 250 kOhm and 2 pF (0.5 us), so the
+* rst_n reaches the switches through 50 kOhm and 2 pF (0.1 us), so the
 * 20 ns reset pulses that end an event leave the front end alone.
-XRst    rst_n      rst_slow vss    sky130_fd_pr__res_high_po   w=0.35 l=250
+XRst    rst_n      rst_slow vss    sky130_fd_pr__res_high_po   w=0.35 l=50
 XCst    rst_slow   vss             sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
 XMstp   start      rst_slow vdd vdd sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMstn   start      rst_slow vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -131,10 +131,10 @@ XMrd_n  gsw   rangeb vss  vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.2
 * about 25 us, with the output at the rail. A transmission gate, because
 * an NMOS alone barely conducts at 0.7 V from 1.62 V at ss_cold. Released,
 * each gate sits 0.4 V or more beyond both terminals.
-* rst_n comes through 250 kOhm and 2 pF (0.5 us) and two inverters, so
+* rst_n comes through 50 kOhm and 2 pF (0.1 us) and two inverters, so
 * the 20 ns reset pulses that end an event never close the gate. Closed
 * late in an event's tail, it would dump Cf's charge into the shaper.
-XRst    rst_n start_rc vss      sky130_fd_pr__res_high_po   w=0.35 l=250
+XRst    rst_n start_rc vss      sky130_fd_pr__res_high_po   w=0.35 l=50
 XCst    start_rc vss            sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
 XMst_p  start start_rc vdd vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26   ps=2.26
 XMst_n  start start_rc vss vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
