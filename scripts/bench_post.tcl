@@ -52,14 +52,10 @@ proc events {waves names} {
     return $result
 }
 
-# ---------------------------------------------------------------- benches
-proc post_channel {} {
-    set waves [load ch_events]
-    set events [events $waves {1pe 3pe}]
-    set one [dict get $events 1pe]
-    set three [dict get $events 3pe]
+# Gain, pedestal, the 1 p.e. peak error and the timing of the 1 p.e.
+# event, from lone 1 and 3 p.e. events.
+proc lone_event_figures {one three} {
     lassign [measure::gain_pedestal 1 [dict get $one held] 3 [dict get $three held]] gain pedestal
-    lassign [sequence_lengths $waves [dict get $one hold_edge]] hold_length reset_length
     figure gain_mv_pe        [expr {1e3 * $gain}]
     figure pedestal_mv       [expr {1e3 * $pedestal}]
     figure held_1pe_mv       [expr {1e3 * [dict get $one held]}]
@@ -67,6 +63,15 @@ proc post_channel {} {
     figure peak_error_1pe_mv [expr {1e3 * abs([dict get $one peak_error])}]
     figure hold_delay_ns     [expr {1e9 * ([dict get $one hold_edge] - [dict get $one trigger])}]
     figure valid_delay_ns    [expr {1e9 * ([dict get $one valid_edge] - [dict get $one hold_edge])}]
+}
+
+# ---------------------------------------------------------------- benches
+proc post_channel {} {
+    set waves [load ch_events]
+    set events [events $waves {1pe 3pe}]
+    set one [dict get $events 1pe]
+    lone_event_figures $one [dict get $events 3pe]
+    lassign [sequence_lengths $waves [dict get $one hold_edge]] hold_length reset_length
     figure hold_length_ns    [expr {1e9 * $hold_length}]
     figure reset_length_ns   [expr {1e9 * $reset_length}]
 }
@@ -212,9 +217,7 @@ proc post_channel_gates {} {
         dict set events $name $event
         lappend runs $waves [setting pulse_$name]
     }
-    set one [dict get $events 1pe]
-    set three [dict get $events 3pe]
-    lassign [measure::gain_pedestal 1 [dict get $one held] 3 [dict get $three held]] gain pedestal
+    lone_event_figures [dict get $events 1pe] [dict get $events 3pe]
     set energy 0.0
     set duration 0.0
     foreach {waves pulse} $runs {
@@ -223,13 +226,6 @@ proc post_channel_gates {} {
         set energy [expr {$energy + $sequencer_power * ($end - $pulse)}]
         set duration [expr {$duration + $end - $pulse}]
     }
-    figure gain_mv_pe         [expr {1e3 * $gain}]
-    figure pedestal_mv        [expr {1e3 * $pedestal}]
-    figure held_1pe_mv        [expr {1e3 * [dict get $one held]}]
-    figure held_3pe_mv        [expr {1e3 * [dict get $three held]}]
-    figure peak_error_1pe_mv  [expr {1e3 * abs([dict get $one peak_error])}]
-    figure hold_delay_ns      [expr {1e9 * ([dict get $one hold_edge] - [dict get $one trigger])}]
-    figure valid_delay_ns     [expr {1e9 * ([dict get $one valid_edge] - [dict get $one hold_edge])}]
     figure sequencer_power_mw [expr {1e3 * $energy / $duration}]
 }
 
