@@ -140,3 +140,26 @@ hand-written SPICE of every block with estimated wire loads.
      - Project rows at every corner: peak_error_1pe, rearm_error,
        ignored_error and false_triggers.
      - Rows in signoff/shipeak.toml. peak_error_1pe and false_triggers met at every corner. rearm_error and ignored_error are open at ss_cold (see DR5 and R2).
+
+3. Review of the first channel
+==========================
+
+The first whole channel was read and run, with the state and counter
+nets of a whole-channel run saved, and the changes it brought to the
+plan (logic simulation, reset synchroniser, start-up, crossings, the
+drawn detector) were worked through by one more reviewer who saw only
+the requirements and the changed plan. Its findings and their results
+are listed below. "Extracted" means the drawn peak detector's extraction
+with every other block as its schematic, and "co-simulated" means the
+sequencer's gate netlist in Icarus with kit cells on its ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+@@S_ROWS@@
