@@ -7,9 +7,9 @@ shipeak datasheet
 
 shipeak is one SiPM read-out channel in SKY130 that holds the largest
 charge pulse of a gated window for the chip's ADC. A charge-sensitive
-preamplifier integrates the SiPM current, a CR-RC shaper of about 50 ns
-forms a pulse whose height is proportional to the charge, and a gated
-peak detector keeps its maximum. The discriminator opens the window, the
+preamplifier integrates the SiPM current, a shaper that cancels the
+preamplifier's and the SiPM's decays forms a pulse whose height is
+proportional to the charge, and a gated peak detector keeps its maximum. The discriminator opens the window, the
 sequencer closes it with the hold edge after a programmed delay, and the
 output buffer drives the ADC's 2 pF sample capacitor. After the hold the
 sequencer resets the detector and re-arms the channel. The technique
@@ -39,7 +39,7 @@ vref            input     1.20 V reference, source impedance up to 1 kΩ
 vth             input     discriminator threshold, absolute
 range           input     0 selects 40 mV/p.e., 1 selects 5 mV/p.e.
 clk             input     100 MHz clock
-rst_n           input     asynchronous reset, active low
+rst_n           input     asynchronous reset, active low, held 10 µs after power-up
 hold_code[7:0]  input     hold-edge delay in 10 ns steps
 out             output    held value, 0.25 V pedestal to 0.75 V
 valid           output    high while out may be converted
@@ -64,8 +64,10 @@ HOLD    hold edge                    charge path open, valid after 20 clk   250 
 RESET   end of HOLD, rst_n           charge path closed, strong sink on     16 cycles, trig ignored
 ======= ============================ ====================================== ==========================
 
-The hold edge falls hold_code × 10 ns after the trigger, plus 0 to 10 ns
-because the trigger is asynchronous to clk. Codes 0 to 2 give the
+rst_n is asserted asynchronously and released through two flip-flops on
+clk, so every flip-flop leaves reset on the same edge and ARMED follows
+about 18 cycles after rst_n rises. The hold edge falls hold_code × 10 ns after
+the trigger, plus 0 to 10 ns because the trigger is asynchronous to clk. Codes 0 to 2 give the
 synchroniser's minimum of 20 to 30 ns. valid rises 200 ns after the hold
 edge, when the buffer has settled and the window switch's charge
 injection has passed, and falls at the end of HOLD.
@@ -92,6 +94,39 @@ The preamplifier's feedback is one unit of 4 pF (cap_mim_m3_1) and
 in seven more units at their output ends, which gives one-eighth of the
 gain at the same time constant. Each unit is a separate instance, so
 their mismatch averages.
+
+3.4 Shaper
+----------
+
+The shaper's input network cancels the preamplifier's 500 ns decay, and
+its feedback is a T whose zero at 176 ns cancels the SiPM's 150 ns decay,
+with poles at 49, 110 and 110 ns. The 1 p.e. pulse peaks about 216 ns
+after the charge arrives at tt. The zero is set above 150 ns, so that the
+residual tail is spread over the corners of the resistors and
+capacitors.
+
+3.5 Dead time
+-------------
+
+After a full-scale pulse (12.5 p.e.) trig stays high for @@DEAD@@ at the
+three corners (deadtime bench). A pulse arriving while trig is still high
+opens no window, because the window flip-flop is clocked by trig's rising
+edge. A 1 p.e. pulse arriving 20 ns after trig falls on such a tail is
+held like a lone one (release_error row).
+
+3.6 Start-up
+------------
+
+While rst_n is low, the bias block bypasses the resistors of the vcm and
+vsh filters and the preamplifier shorts its output to its input through
+a transmission gate, so the filters and the detector's 320 pF charge in
+a few microseconds. Both take rst_n through a 0.1 µs low-pass, so the
+start-up path opens 70 ns after rst_n rises and ignores pulses shorter
+than about 60 ns. rst_n must stay low for 10 µs after the supply is up,
+because the preamplifier's bias node, loaded by its folding sinks'
+gates, takes 4.5 µs at ss_cold. With that, the preamplifier output, the
+shaper baseline and the held pedestal settle within @@SETTLE@@ of their
+operating points (powerup bench, 1 µs ramp).
 
 4. Characteristics
 ==================
