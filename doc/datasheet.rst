@@ -108,7 +108,7 @@ capacitors.
 3.5 Dead time
 -------------
 
-After a full-scale pulse (12.5 p.e.) trig stays high for @@DEAD@@ at the
+After a full-scale pulse (12.5 p.e.) trig stays high for 720 to 793 ns at the
 three corners (deadtime bench). A pulse arriving while trig is still high
 opens no window, because the window flip-flop is clocked by trig's rising
 edge. A 1 p.e. pulse arriving 20 ns after trig falls on such a tail is
@@ -125,47 +125,92 @@ start-up path opens 70 ns after rst_n rises and ignores pulses shorter
 than about 60 ns. rst_n must stay low for 10 µs after the supply is up,
 because the preamplifier's bias node, loaded by its folding sinks'
 gates, takes 4.5 µs at ss_cold. With that, the preamplifier output, the
-shaper baseline and the held pedestal settle within @@SETTLE@@ of their
-operating points (powerup bench, 1 µs ramp).
+shaper baseline and the held pedestal settle within 0.1 mV of their
+operating points (powerup bench, 1 µs ramp). When the start-up path
+opens, the reset gate's charge moves the shaper output by about 10 mV
+for a microsecond, so the first event should come 1.5 µs or more after
+rst_n rises.
+
+With a 100 µs ramp (make powerup-slow, run once on this netlist), the
+three nodes settle within 0.4 µV of their operating points and stay
+within 5 mV from 99.0 to 100.3 µs on, at or just after the end of the
+ramp, and the first event reads within 0.16 mV of a later one, at every
+corner.
 
 4. Characteristics
 ==================
 
-The characteristics below come from the full sign-off run of the
-schematic netlists (every block hand-written SPICE with estimated wire
-loads, no layout yet), each with the bench that measured it. The
-corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C, slow resistors and
-capacitors) and ff_hot (1.98 V, 70 °C, fast resistors and capacitors).
-A dash marks a bench that is run at tt only, and "open" a figure that is
-missed or not measured at that corner and stands in signoff/pending.
+The characteristics below come from the final sign-off run in a clean
+clone, each with the bench that measured it. The peak detector is its
+extraction from the drawn layout and every other block its schematic
+with estimated wire loads. The whole-channel benches co-simulate the
+sequencer's gate netlist in Icarus, except power and channel_gates,
+which run it as transistors at tt. The corners are tt (1.8 V, 27 °C),
+ss_cold (1.62 V, 0 °C, slow resistors and capacitors) and ff_hot
+(1.98 V, 70 °C, fast resistors and capacitors). A dash marks a bench
+that is run at tt only.
 
 =============================== ============= ======== ======== ======== ==========
 Characteristic                  Limit         tt       ss_cold  ff_hot   Bench
 =============================== ============= ======== ======== ======== ==========
-Gain, high range (mV/p.e.)      36 to 44 (tt) 39.59    39.63    38.21    channel
-Pedestal (mV)                   200 to 300    251.6    250.9    253.6    channel
-INL, high range (%FS)           1             0.26     0.14     0.52     inl_high
-INL, low range (%FS)            1             0.047    0.030    0.092    inl_low
-Range ratio, 3σ of 30 samples   7.52 to 8.48  7.831    7.837    7.787    ratio
-1 p.e. peak over rms noise      15            21.8     26.8     16.9     noise
-Pile-up error (p.e.)            0.1           open     0.041    0.023    pileup
-Droop over 2.5 µs (mV)          2             0.028    0.026    open     droop
-Pedestal shift, ripple (mV)     10            4.08     4.53     4.01     ripple
+Gain, high range (mV/p.e.)      36 to 44 (tt) 40.13    39.80    39.44    channel
+Pedestal (mV)                   200 to 300    250.3    251.0    249.8    channel
+INL, high range (%FS)           1             0.45     0.29     0.82     inl_high
+INL, low range (%FS)            1             0.084    0.057    0.15     inl_low
+Range ratio, mean of 30         7.52 to 8.48  7.854    7.871    7.812    ratio
+1 p.e. peak over rms noise      15            23.7     29.2     18.3     noise
+Pile-up error (p.e.)            0.1           0.011    0.0099   0.016    pileup
+Droop over 2.5 µs (mV)          2             0.062    0.086    0.051    droop
+Pedestal shift, ripple (mV)     10            2.55     2.86     2.85     ripple
 Power (mW)                      10 (tt)       5.41     \-       \-       power
-1 p.e. peak error (mV)          2             0.49     0.35     0.56     channel
-Hold edge at code 30 (ns)       300 to 312    301.4    308.2    309.8    channel
-Hold edge to valid (ns)         199 to 202    200.4    200.5    open     channel
-CSA phase margin, high (°)      45            88.5     88.2     88.8     stability
-CSA phase margin, low (°)       45            85.9     85.9     85.9     stability
-Shaper phase margin (°)         45            108.0    108.1    112.0    stability
-Detector phase margin (°)       45            55.2     66.1     63.5     stability
+1 p.e. peak error (mV)          2             1.14     0.70     1.84     channel
+Hold edge at code 30 (ns)       300 to 312    304.1    307.0    309.8    channel
+Hold edge to valid (ns)         199 to 202    200.07   200.14   200.07   channel
+HOLD (ns)                       2499 to 2502  2500.02  2500.06  2500.02  channel
+RESET after HOLD (ns)           159 to 162    159.98   159.95   159.97   channel
+trig release after 12.5 p.e.    850           737      793      720      deadtime
+CSA phase margin, high (°)      45            88.4     88.2     88.7     stability
+CSA phase margin, low (°)       45            85.9     85.9     85.8     stability
+Shaper phase margin (°)         45            102.0    102.1    105.2    stability
+Detector phase margin (°)       45            48.7     60.2     57.3     stability
 Buffer phase margin, 2 pF (°)   45            95.9     99.3     92.1     stability
 =============================== ============= ======== ======== ======== ==========
 
-The noise figure is an estimate from a .noise run of the bias block,
-preamplifier and shaper, because ngspice's devices are silent in a
-transient. Every whole-channel figure is read from the held output 5 ns
-after valid rises.
+The 1 p.e. peak over noise is taken at the shaper output, the node the
+detector copies, against the rms of a .noise run of the bias block,
+preamplifier and shaper with the detector and buffer as their loads.
+It is an estimate, because ngspice's devices are silent in a transient.
+The same run gives the noise at out with the detector tracking:
+1645 µV rms at tt and 2055 µV at ff_hot, against 1706 and 2108 µV at
+the shaper output, for a 1 p.e. peak over noise at out of 24.4 and 18.8.
+The detector and the buffer add no noise of their own that shows,
+because their loops (about 30 MHz) cut the shaper's noise above
+100 MHz. Every whole-channel figure is read from the held output 5 ns
+after valid rises. The trig release time is the dead time after a
+full-scale pulse (section 3.5).
+
+The rows below judge mismatch, start-up and the second events. Mismatch
+is taken over 30 fixed-seed samples at each corner. The range ratio's
+mean ± 3σ spans 7.80 to 7.89 over the corners, and the trip offset's
+mean − 3σ and the release's stay above −0.7 and −13.6 mV.
+
+=============================== ============= ======== ======== ======== =================
+Characteristic                  Limit         tt       ss_cold  ff_hot   Bench
+=============================== ============= ======== ======== ======== =================
+Hysteresis, smallest (mV)       10            12.5     11.75    13.75    disc_mismatch
+Trip offset, mean + 3σ (mV)     20            16.6     15.3     18.6     disc_mismatch
+Pedestal, mean − 3σ (mV)        200           219.7    219.3    221.4    pedestal_mismatch
+Pedestal, mean + 3σ (mV)        300           282.7    282.6    285.0    pedestal_mismatch
+Start-up settling (mV)          5             0.0072   0.10     0.0010   powerup
+First event after start (mV)    2             0.10     0.083    0.16     powerup
+1 p.e. after re-arm (mV)        2             0.010    0.0022   0.0069   rearm
+1 p.e. 900 ns behind (mV)       2             0.011    0.0071   0.0080   rearm
+1 p.e. 20 ns after release (mV) 2             0.0033   0.0040   0.046    rearm
+=============================== ============= ======== ======== ======== =================
+
+At tt the channel with the sequencer as transistors (channel_gates and
+power) gave gain 40.38 mV/p.e., pedestal 250.1 mV, 1 p.e. peak error 1.13 mV, hold edge 303.0 ns and valid 200.21 ns after it, HOLD 2500.24 ns and RESET 159.76 ns, all within the channel rows. The sequencer's own share of the supply power is
+0.064 mW, included in the power row.
 
 The held output against charge at tt is shown below.
 
@@ -177,16 +222,35 @@ the hold edge.
 
 .. image:: figures/channel_tt.png
 
-4.1 Known limitations
+The drawn peak detector (160 × 93 µm, 14,984 µm²) is shown below: the
+hold capacitor's four units inside a ring of twelve dummies, the OTA pair
+and mirror interdigitated with dummies, and the steering pair and window
+switch each between dummies.
+
+.. image:: figures/peakdet_layout.png
+
+4.1 Crossings
+-------------
+
+Each block's shortest bench was run once at the crossings of the
+specification's ranges (ss at 0 °C and 1.62 V, ff at 70 °C and 1.62 V,
+slow transistors with fast resistors and capacitors at 70 °C and
+1.62 V, and the reverse at 0 °C and 1.98 V). Every judged figure is met
+there, and doc/crossings.rst holds the table. The detector's tracking
+phase margin is least with fast transistors and slow passives, 45.9°.
+
+4.2 Known limitations
 ---------------------
 
-The sequencer's gate netlist counts wrongly in some whole-channel runs,
-which shortens HOLD and RESET and moves valid. The figures marked open
-in the pile-up, droop and valid rows come from it. At ss_cold the
-discriminator stays high on the tail of a 12.5 p.e. pulse for more than
-900 ns, so a 1 p.e. pulse arriving then opens no window. The peak
-detector, its layout and the real-number model are not yet drawn or
-built.
+The discriminator decides 27 to 50 ns after the shaper crosses vth at
+1 p.e., where the overdrive builds slowly, so the hold edge lies 302 to
+312 ns after trig at code 30 depending on the trigger's phase against
+clk. A pulse arriving within the dead time of section 3.5 after a
+full-scale pulse opens no window. The whole-channel benches place their
+first pulse 145 ns after the start-up path opens, so their first-event
+figures carry part of the 10 mV release bump of section 3.6. The real-number model, the sequencer's
+self-checking bench and stock flow, and the dark-count spectrum are not
+built yet.
 
 5. Blocks
 =========
@@ -194,22 +258,28 @@ built.
 The blocks are listed below, one SPICE subcircuit each in spice/. Every
 bias current is mirrored from the 10 µA taken at ibias, and vcm (0.70 V)
 and vsh (0.43 V) are taps of a res_high_po ladder on vref, each behind
-its own low-pass of 2.4 MΩ and 13.5 pF or 6.7 pF.
+its own low-pass of 2.4 MΩ and 13.5 pF or 6.7 pF, bypassed while rst_n
+is low.
 
 ========= ================================================================ ==========
 Block     Topology                                                         Current
 ========= ================================================================ ==========
-bias      lvt PMOS cascode mirrors, ladder taps with RC filters            60 µA
+bias      lvt PMOS cascode mirrors, ladder taps with RC filters, filter    60 µA
+          bypass while rst_n is low
 csa       lvt PMOS pair (7000/0.35 µm, 1 mA each), cascoded folded          2.2 mA
-          cascode, 4 pF and 124 kΩ feedback, seven switched range units
+          cascode, 4 pF and 124 kΩ feedback, seven switched range units,
+          transmission-gate reset while rst_n is low
 shaper    two-stage Miller amplifier, Rs 110 kΩ, Cd 0.5 pF, Rpz 1 MΩ,      0.3 mA
-          Rf2 700 kΩ, Cf2 70 fF, τ = 50 ns
-disc      lvt PMOS pair with cross-coupled loads, second stage, inverters  0.17 mA
+          feedback T of 2 × 356 kΩ, 2 × 309 fF and 371 fF to vss
+disc      lvt PMOS pair (40/1 µm), diode loads with cross-coupled pair at   0.17 mA
+          0.6, 2 µA hysteresis sink steered by the output, second stage,
+          inverters
 peakdet   lvt PMOS OTA, PMOS charger and cascode window switch, 4 pF MIM,  0.09 mA
-          steered 10 µA weak sink, 30 µA reset sink
+          steered 10 µA weak sink, 30 µA reset sink, drawn in Magic
 outbuf    unity-gain two-stage Miller amplifier, lvt PMOS input            0.26 mA
-sequencer sky130_fd_sc_hd gates, 19 flip-flops, clock buffers              logic
+sequencer sky130_fd_sc_hd gates, 19 flip-flops with the reset             logic
+          synchroniser, clock buffers
 ========= ================================================================ ==========
 
-The currents are design values at tt. The power row below is the
+The currents are design values at tt. The power row of section 4 is the
 measured figure of the whole channel.

@@ -369,3 +369,22 @@ choice of 0.5 µs kept the path closed until 350 ns after rst_n rose, past
 the first pulse of every bench at 220 ns, which then read 4 mV low and
 spoiled every figure that used it as a reference. 0.1 µs releases the
 path 70 ns after rst_n rises.
+
+4.12 First event on the start-up path's release (open)
+------------------------------------------------------
+
+The datasheet plot of the final channel run showed the shaper 10 mV
+above its baseline when the first pulse arrived at 220 ns. The bias
+block, preamplifier and shaper were run alone with rst_n released and
+their nets saved: when the start-up path opens, 75 ns after rst_n rises,
+the preamplifier output steps 6 mV down and recovers with its 500 ns
+feedback constant, while vcm and the input stay within 1 mV. The step is
+the charge of the reset transmission gate, about 24 fC left on the
+input, and the shaper turns it into a 10 mV bump that lasts about a
+microsecond. Every whole-channel bench places its first pulse 145 ns
+after the release, so the figures that take the first event as their
+reference (the 1 p.e. of channel, inl_high and pileup, the lone pulse of
+rearm, the reference of ripple) carry part of that bump. All their rows
+are met with it. The mend, a smaller or charge-balanced gate released
+after the bias block's bypass, with the first pulse moved past 1.5 µs,
+was not made, and the item stands in signoff/pending.

@@ -10,14 +10,16 @@ designed, by reviewers who received only the requirements and the plan.
 They worked concrete cases through it by hand and reported only faults
 that they could show with a failing case. The plan was then fixed. A
 second reading of the plan against the requirements added the cases
-R1 to R4. Each case below names the test or run that covers it and the
+R1 to R4, and a review of the first whole channel added S1 to S13
+(section 3). Each case names the test or run that covers it and the
 result of the latest run, with its corner and netlist.
 
 2. Findings
 ===========
 
-The findings are listed in the table below. "Schematic" means the
-hand-written SPICE of every block with estimated wire loads.
+The findings are listed in the table below. The results are those of
+the final sign-off run, with the peak detector as its extraction and
+every other block as its hand-written SPICE with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +36,7 @@ hand-written SPICE of every block with estimated wire loads.
        the channel gain fell to 34 to 36 mV/p.e. at tt.
      - high
      - k = Rf2/(Rs + Rpz) set near 0.64, vsh = 0.43 V.
-     - gain_typical and gain_corners rows, channel bench. Met: 39.59 mV/p.e. at tt, 38.21 to 39.63 over the corners.
+     - gain_typical and gain_corners rows, channel bench. Met: 40.13 mV/p.e. at tt, 39.44 to 40.13 over the corners.
    * - DR2
      - A detector clamped below the baseline while armed saturates its
        OTA, and the loop overshoots by 20 to 60 mV when the window
@@ -42,7 +44,7 @@ hand-written SPICE of every block with estimated wire loads.
      - high
      - The loop stays linear while armed: charging on and a weak sink,
        released by the trigger. No clamp level.
-     - peak_error_1pe row (2 mV), channel bench, every corner. Met: 0.35 to 0.56 mV over the corners.
+     - peak_error_1pe row (2 mV), channel bench, every corner. Met: 0.70 to 1.84 mV over the corners.
    * - DR3
      - Ladder noise on vcm is amplified 84 times with the signal, and
        reset kicks through the ladder self-trigger the channel.
@@ -50,7 +52,7 @@ hand-written SPICE of every block with estimated wire loads.
      - vcm and vsh each behind their own RC low-pass of 10 µs or more,
        no reset level on the ladder, bias block and vref source
        impedance in the noise and ratio benches.
-     - snr row, noise bench with the bias block. Met: 16.9 (ff_hot) to 26.8 (ss_cold).
+     - snr row, noise bench with the bias block. Met: 18.3 (ff_hot) to 29.2 (ss_cold).
    * - DR4
      - The synchroniser's 20 to 30 ns latency was added to the hold
        delay.
@@ -58,14 +60,14 @@ hand-written SPICE of every block with estimated wire loads.
      - The counter ends the window at code minus two cycles.
      - hold_edge_delay row at code 30 on the whole channel. The Icarus
        bench at codes 0, 1, 2, 3, 100 and 255 is not built yet
-       (pending). Met: 301.4 ns (tt) to 309.8 ns (ff_hot).
+       (pending seq_bench). Met: 304.1 ns (tt) to 309.8 ns (ff_hot).
    * - DR5
      - Hold charge dumped into a reset tap left the capacitor above the
        baseline, so 1 p.e. arriving 200 ns after a re-arm read high.
      - medium
      - Reset by a strong sink with the loop closed, 16 cycles, no
        reference.
-     - rearm_error row (2 mV), rearm bench. 0.014 mV at tt and 0.018 mV at ff_hot. No value at ss_cold, where the bench stops in its next run (R2), so the row is open.
+     - rearm_error row (2 mV), rearm bench, now after a real HOLD and RESET (S4). Met: 0.0022 to 0.010 mV over the corners.
    * - DR6
      - With Cd of 1 to 2 pF the CSA's closed-loop output resistance in
        series with Rs moved the range ratio by 2.7 to 5.5%.
@@ -73,7 +75,7 @@ hand-written SPICE of every block with estimated wire loads.
      - Cd 0.5 pF or less, CSA output node under 0.2 pF besides Cf and
        Cd, CSA gain 75 dB or more.
      - range_ratio row, ratio bench, 30 mismatch samples a corner.
-       Met: 7.787 at ff_hot, 3σ of 30 samples.
+       Met: 7.80 to 7.89 over the corners, 3σ of 30 samples.
    * - DR7
      - A tail falling through vth in ARMED spends 25 ns in a 3 mV
        hysteresis band under 6 mVpp of ripple, so trig re-fires.
@@ -86,26 +88,26 @@ hand-written SPICE of every block with estimated wire loads.
        row.
      - medium
      - Crest 2 mV, switch drive 1 mV.
-     - pedestal_shift and pedestal_shift_stretch rows. pedestal_shift met at 4.53 mV (ss_cold). The 4 mV stretch row is missed at every corner (4.01 to 4.53 mV).
+     - pedestal_shift and pedestal_shift_stretch rows. Both met: 2.55 to 2.86 mV over the corners.
    * - DR9
      - The detector loop's crossover rises with the charger's gm, so
        60° at 1 µA fell to 13 to 29° at the tracking current.
      - medium
      - Phase margin taken at the armed sink current and at the largest
        tracking current, the lesser printed.
-     - stability_peakdet row. Met: 55.2° (tt) to 66.1° (ss_cold), the lesser of the two currents.
+     - stability_peakdet row. Met on the extracted detector: 48.7° (tt) to 60.2° (ss_cold), the lesser of the two currents.
    * - DR10
      - valid rose on the hold edge, before the buffer had settled, and
        HOLD outlasted the 2.5 µs of the droop row.
      - medium
      - HOLD of 250 cycles, valid from 20 cycles after the hold edge.
-     - valid_delay row on the whole channel, droop bench. valid_delay met at tt and ss_cold (200.4 and 200.5 ns) and missed at ff_hot (180.2 ns), where the gate netlist miscounts inside the channel. droop is missed at ff_hot for the same cause. Both are open.
+     - valid_delay row on the whole channel, droop bench. Both met at every corner: valid 200.07 to 200.14 ns after the hold edge, droop 0.051 to 0.086 mV.
    * - DR11
      - About 100 to 130 µs of whole-channel transient is 40 to 90 CPU
        minutes.
      - low
      - Benches run side by side, faults aim at short benches.
-     - CI wall time in the README. 54 minutes of sign-off time on 8 cores.
+     - CI wall time in the README (see S2).
    * - R1
      - Pile-up, droop and pedestal shift are binding on the extracted
        detector, but the plan judged them on its schematic only, so a
@@ -113,8 +115,8 @@ hand-written SPICE of every block with estimated wire loads.
      - high
      - A configuration of kind analog for the drawn peakdet, and the
        whole-channel decks on its extracted netlist.
-     - Not built yet. The layout, its configuration and the extracted
-       runs stand in signoff/pending.
+     - Built: signoff/peakdet.toml passes DRC, LVS, extraction and its
+       two rows, and every whole-channel bench simulates the extraction.
    * - R2
      - A 12.5 p.e. pulse ignored in RESET leaves the detector high if
        the armed sink is only 2 µA, so a 1 p.e. pulse on its tail reads
@@ -123,7 +125,7 @@ hand-written SPICE of every block with estimated wire loads.
      - Armed sink sized to follow the steepest full-scale tail (about
        10 µA on 4 pF). The sequence is in the rearm bench.
      - ignored_error row (2 mV), with ignored_in_reset to show that the
-       case is the one meant. Met at tt and ff_hot (0.017 and 0.025 mV). At ss_cold trig is still high on the 12.5 p.e. tail when the 1 p.e. pulse arrives, so no window opens and the row has no value. It is open.
+       case is the one meant. Met at every corner: 0.0071 to 0.011 mV, now that trig releases 720 to 793 ns after the pulse (S3).
    * - R3
      - Ripple and clock are both 100 MHz, so a reading at one time
        after the hold edge sees one ripple phase, and buffer
@@ -132,17 +134,17 @@ hand-written SPICE of every block with estimated wire loads.
      - The ripple bench takes the largest distance of the output from
        its ripple-free value over a whole period after valid, at four
        ripple-to-clock phases. Buffer feedthrough is in the budget.
-     - pedestal_shift row. Met: 4.53 mV at ss_cold, the worst of four phases. The buffer passes about 2 mVpp of the ripple to out, which the 10 mV budget now carries as its own share beside the 3 mV of the held value.
+     - pedestal_shift row. Met: 2.86 mV at ss_cold, the worst of four phases. The buffer passes about 2 mVpp of the ripple to out, which the 10 mV budget now carries as its own share beside the 3 mV of the held value.
    * - R4
      - The re-arm, 1 p.e. accuracy and false-trigger figures were
        printed but had no limit, so a wrong value passed.
      - medium
      - Project rows at every corner: peak_error_1pe, rearm_error,
        ignored_error and false_triggers.
-     - Rows in signoff/shipeak.toml. peak_error_1pe and false_triggers met at every corner. rearm_error and ignored_error are open at ss_cold (see DR5 and R2).
+     - Rows in signoff/shipeak.toml. All four met at every corner.
 
 3. Review of the first channel
-==========================
+==============================
 
 The first whole channel was read and run, with the state and counter
 nets of a whole-channel run saved, and the changes it brought to the
@@ -162,4 +164,104 @@ sequencer's gate netlist in Icarus with kit cells on its ports.
      - Severity
      - Fix
      - Test or run, result
-@@S_ROWS@@
+   * - S1
+     - The step grew to 0.4 ns across a clock edge in a whole-channel
+       run with the gates as transistors, so flip-flops switched inside
+       one step and the counters miscounted (design note 4.7).
+     - high
+     - The whole-channel benches co-simulate the gate netlist. The two
+       runs of the gates as transistors set chgtol=1e-16 with KLU, which
+       counted every cycle of a saved 560 ns run right.
+     - hold_edge_delay, valid_delay, hold_length and reset_length rows on
+       the channel bench at every corner, and the gates_* rows at tt. Met:
+       hold edge 304.1 to 309.8 ns, valid 200.07 to 200.14 ns, HOLD 2500.02 to 2500.06 ns, RESET 159.95 to 159.98 ns.
+   * - S2
+     - CI took 49 minutes on 8 cores and 318 CPU-minutes.
+     - high
+     - Whole-channel benches co-simulate the logic in Icarus, one
+       transient of events each.
+     - README records the run: 46 minutes on 8 cores and 180 CPU-minutes.
+       The two benches of the gates as transistors take 52 CPU-minutes of it, so
+       the 30-minute and 120 CPU-minute aims are missed (pending ci-time).
+   * - S3
+     - After 12.5 p.e. trig stayed high 886 ns at tt and 962 ns at
+       ss_cold, so 1 p.e. 900 ns later opened no window.
+     - high
+     - The shaper's feedback T cancels the SiPM's 150 ns decay (design
+       note 3.9). The case of 1 p.e. 20 ns after trig falls is its own
+       row.
+     - dead_time, ignored_error and release_error rows, every corner.
+       Met: trig released after 720 to 793 ns (deadtime bench), ignored_error
+       0.011 mV or less, release_error 0.046 mV or less.
+   * - S4
+     - The rearm bench skipped HOLD with an rst_n pulse.
+     - medium
+     - The rearm bench runs 12.5 p.e. through HOLD, RESET and re-arm,
+       then 1 p.e. about 186 ns after the re-arm.
+     - rearm_error row, every corner. Met: 0.010 mV or less.
+   * - S5
+     - rst_n released asynchronously into 17 flip-flops.
+     - medium
+     - Reset synchroniser of two flip-flops on clk in rtl/sequencer.sv.
+     - Co-simulated and transistor runs release rst_n through it. The
+       flow's recovery and removal slack and the Icarus bench at every
+       phase of rst_n are not built yet (pending seq_flow, seq_bench).
+   * - S6
+     - A second stable state of the CSA at power-up was not ruled out.
+     - medium
+     - Power-up bench. It found start-up taking tens of microseconds, and
+       a start-up path now acts while rst_n is low (design notes 4.10 and
+       4.11).
+     - powerup_csa, powerup_baseline, powerup_pedestal and
+       powerup_first_event rows, every corner. Met: settled within
+       0.10 mV, first event within 0.16 mV.
+   * - S7
+     - No mismatch run of the discriminator's hysteresis or of the
+       pedestal.
+     - medium
+     - 30-sample benches disc_mismatch and pedestal_mismatch. The
+       hysteresis failed (1.3 mV in one sample) and was redesigned
+       (design note 3.7).
+     - disc_hysteresis (every sample), disc_offset, disc_release and
+       pedestal_mismatch (3σ) rows, every corner. Met: hysteresis 11.75 mV at least, offset within 18.6 mV and release above −13.6 mV at 3σ, pedestal 219.3 to 285.0 mV at 3σ.
+   * - S8
+     - SNR judged at the shaper output with nothing said of out.
+     - low
+     - The noise bench also prints the rms noise at out with the
+       detector tracking.
+     - snr row met at 18.3 (ff_hot) to 29.2 (ss_cold) (shaper output). At out: 18.8 (ff_hot) to 30.5 (ss_cold), the noise at out being 3% below the shaper output's.
+   * - S9
+     - A 100 µs power-up ramp with the gates as transistors takes an
+       hour.
+     - high
+     - The power-up bench co-simulates the logic, with a 1 µs ramp in CI
+       and a 100 µs ramp in make powerup-slow.
+     - make powerup-slow, run once on the final netlist at every corner:
+       the three nodes settle within 0.4 µV of their operating points and
+       enter 5 mV by 100.3 µs, the first event within 0.16 mV.
+   * - S10
+     - adc_bridge's unknown band turns clock edges into x.
+     - medium
+     - One threshold at half the corner's vdd, dac_bridge to vdd, and a
+       flag raised by any unknown sequencer output fails the run.
+     - Every co-simulated bench. No run raised the flag.
+   * - S11
+     - A droop read 2.5 µs after the hold edge falls on the RESET edge.
+     - medium
+     - The droop is read from valid to 10 ns before RESET and scaled to
+       2.5 µs.
+     - droop row, every corner: 0.051 to 0.086 mV. peakdet_droop reads 205 ns
+       to 2.705 µs after the hold edge with HOLD held 3 µs.
+   * - S12
+     - The drawn detector's stability would be taken on a schematic
+       that lost its wire loads.
+     - medium
+     - The loop break is two ports (hold, fb) joined by the channel top.
+     - stability_peakdet on the extracted detector, every corner:
+       48.7° (tt) to 60.2° (ss_cold). stability_drawn in signoff/peakdet.toml: 48.7° (tt) to 60.3° (ss_cold), droop_drawn 0.0006 to 0.0023 mV.
+   * - S13
+     - The plan's state table entered ARMED after rst_n.
+     - wrong
+     - Table corrected: rst_n enters RESET with clear asserted.
+     - The Icarus bench at every phase of rst_n is not built yet
+       (pending seq_bench).

@@ -21,90 +21,132 @@ The project holds the sources listed below.
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written SPICE subcircuit a block, the channel top `shipeak.spice` and the SiPM bench model |
+| layout/peakdet.tcl | the peak detector drawn in Magic from the kit's device generators |
 | rtl/sequencer.sv | the sequencer, synthesised to sky130_fd_sc_hd |
-| scripts/ | synthesis, gate netlist to SPICE, bench measurements |
-| bench/ | plain ngspice testbenches, one a figure prefix |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| scripts/ | synthesis, gate netlist to SPICE, kit cells for the benches, bench measurements, power-up bench, crossings table, plots |
+| bench/ | plain ngspice testbenches, the whole-channel fixture and the two views of the logic (co-simulated, reset levels) |
+| signoff/ | sign-off configurations of the channel and of the drawn peak detector, their locked limits and the pending list |
+| crossings/ | the configuration of the crossings of the ranges, run outside CI |
 | tests/ | tests of the measurement scripts, their cases and the planted faults |
-| doc/ | datasheet, design review and design notes |
+| doc/ | datasheet, design review, design notes, crossings table and figures |
 
 ## 2. Tools
 
-The project needs ngspice 45, Yosys with read_slang, Tcl 8.6 with tcltest,
-GNU make, the SKY130 PDK under `PDK_ROOT` (default /opt/pdk) and the
-sign-off command `signoff`. `signoff` runs every bench at the corners of the
-specification and holds each figure to its limit. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-item that failed stands in signoff/pending.
+The project needs ngspice 45 with its d_cosim code model and Icarus Verilog
+13 (`ivlng`), Yosys with read_slang, Magic, Tcl 8.6 with tcltest, GNU make,
+the SKY130 PDK under `PDK_ROOT` (default /opt/pdk) and the sign-off command
+`signoff`. `signoff` runs every bench at the corners of the specification,
+checks the drawn peak detector's DRC, LVS and extraction, and holds each
+figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every item that failed stands in
+signoff/pending. Python with matplotlib and KLayout's Python module write
+the figures in doc/figures and are not needed by CI.
 
 ## 3. Use
 
 | Command | Action |
 |---|---|
-| `make` | builds the sequencer netlist and runs the channel bench at tt, printing the held values |
+| `make` | builds the sequencer views and the peak-detector layout, and runs the channel bench at tt |
 | `make bench BENCH=droop CORNER=ff_hot` | one bench at one corner |
+| `make layout` | draws the peak detector into build/layout/peakdet.gds |
 | `make test` | the project's own tests, then `signoff run` on every configuration in signoff/, then signoff/pending |
-| `.ci/run` | continuous integration, which installs what is missing and calls `make test` |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, writing doc/crossings.rst (outside CI) |
+| `make powerup-slow` | the power-up bench with a 100 µs supply ramp at every corner (outside CI) |
+| `.ci/run` | continuous integration, which installs what is missing, calls `make test` and prints its wall and CPU time |
+
+The whole-channel benches co-simulate the sequencer's gate netlist in Icarus
+through ngspice's d_cosim, with kit cells at transistor level on its ports
+(bench/sequencer_cosim.spice). Icarus' engine loads once a process, so each
+of these decks is one transient of several events, each ended by a short
+reset pulse once it is read. The channel_gates and power benches simulate
+the same gates as transistors at tt, with `chgtol=1e-16` for the cells'
+femtofarad nodes.
 
 ## 4. Results
 
-The table below gives the figures of the latest full sign-off run
-(`signoff run signoff/shipeak.toml` from a clean clone, every block as
-its schematic netlist, no layout yet). Each row holds at every corner
-unless a corner is named. The worst figure over the corners is given,
-with its corner. Rows marked open stand in signoff/pending with their
-reason.
+The table below gives the figures of the final `signoff run
+signoff/shipeak.toml` in a clean clone through `.ci/run`. Each row holds
+at every corner unless a corner is named, and the worst figure over the
+corners is given with its corner. The peak detector is simulated as its
+extraction from layout/peakdet.tcl in every bench that holds it, and
+every other block as its schematic netlist with estimated wire loads.
+The logic column says how the sequencer ran: co-simulated in Icarus, or
+as the kit cells' transistors.
 
-| Row | Limit | Worst figure | Bench | Status |
-|---|---|---|---|---|
-| gain_typical | 36 to 44 mV/p.e. at tt | 39.59 mV/p.e. (tt) | channel | met |
-| gain_corners | 30 to 50 mV/p.e. | 38.21 mV/p.e. (ff_hot) | channel | met |
-| pedestal | 200 to 300 mV | 253.6 mV (ff_hot) | channel | met |
-| pileup | 0.1 p.e. or less | no value at tt; 0.041 p.e. (ss_cold) | pileup | open |
-| droop | 2 mV or less | 247 mV (ff_hot); 0.028 mV (tt) | droop | open |
-| inl_high | 1 %FS or less | 0.52 %FS (ff_hot) | inl_high | met |
-| inl_low | 1 %FS or less | 0.092 %FS (ff_hot) | inl_low | met |
-| range_ratio | 7.52 to 8.48, 3σ of 30 samples | 7.787 (ff_hot) | ratio | met |
-| snr | 15 or more | 16.9 (ff_hot) | noise | met |
-| pedestal_shift | 10 mV or less | 4.53 mV (ss_cold) | ripple | met |
-| pedestal_shift_stretch | 4 mV or less, stretch | 4.53 mV (ss_cold) | ripple | missed, stretch |
-| power | 10 mW or less at tt | 5.41 mW (tt) | power | met |
-| stability_csa_high | 45° or more | 88.2° (ss_cold) | stability | met |
-| stability_csa_low | 45° or more | 85.9° (ff_hot) | stability | met |
-| stability_shaper | 45° or more | 108.0° (tt) | stability | met |
-| stability_peakdet | 45° or more | 55.2° (tt) | stability | met |
-| stability_buffer | 45° or more | 92.1° (ff_hot) | stability | met |
-| peak_error_1pe | 2 mV or less | 0.56 mV (ff_hot) | channel | met |
-| hold_edge_delay | 300 to 312 ns at code 30 | 309.8 ns (ff_hot) | channel | met |
-| valid_delay | 199 to 202 ns | 180.2 ns (ff_hot) | channel | open |
-| rearm_error | 2 mV or less | no value at ss_cold; 0.018 mV (ff_hot) | rearm | open |
-| ignored_error | 2 mV or less | no value at ss_cold; 0.025 mV (ff_hot) | rearm | open |
-| ignored_in_reset | 1 | no value at ss_cold; 1 (tt, ff_hot) | rearm | open |
-| hold_length | 2499 to 2502 ns at tt | 2500.2 ns (tt) | power | met |
-| reset_length | 159 to 162 ns at tt | 99.9 ns (tt) | power | open |
-| false_triggers | 0 | 0 | ripple | met |
-| model_agreement, sequencer rows, dark_spectrum_gain | | not built yet | | open |
+| Row | Limit | Worst figure (corner) | Bench | Logic | Status |
+|---|---|---|---|---|---|
+| gain_typical | 36 to 44 mV/p.e. at tt | 40.13 (tt) | channel | co-simulated | met |
+| gain_corners | 30 to 50 mV/p.e. | 39.44 (ff_hot) | channel | co-simulated | met |
+| pedestal | 200 to 300 mV | 249.8 (ff_hot) | channel | co-simulated | met |
+| pileup | 0.1 p.e. or less | 0.016 (ff_hot) | pileup | co-simulated | met |
+| droop | 2 mV or less | 0.086 (ss_cold) | droop | co-simulated | met |
+| inl_high | 1 %FS or less | 0.82 (ff_hot) | inl_high | co-simulated | met |
+| inl_low | 1 %FS or less | 0.15 (ff_hot) | inl_low | co-simulated | met |
+| range_ratio | 7.52 to 8.48, 3σ of 30 samples | 7.80 to 7.89 (mean ± 3σ, ff_hot and ss_cold) | ratio | none | met |
+| snr | 15 or more | 18.3 (ff_hot) | noise | none | met |
+| pedestal_shift | 10 mV or less | 2.86 (ss_cold) | ripple | co-simulated | met |
+| pedestal_shift_stretch | 4 mV or less, stretch | 2.86 (ss_cold) | ripple | co-simulated | met |
+| power | 10 mW or less at tt | 5.41 (tt) | power | transistors | met |
+| stability_csa_high | 45° or more | 88.2 (ss_cold) | stability | none | met |
+| stability_csa_low | 45° or more | 85.8 (ff_hot) | stability | none | met |
+| stability_shaper | 45° or more | 102.0 (tt) | stability | none | met |
+| stability_peakdet | 45° or more | 48.7 (tt) | stability | none | met |
+| stability_buffer | 45° or more | 92.1 (ff_hot) | stability | none | met |
+| peak_error_1pe | 2 mV or less | 1.84 (ff_hot) | channel | co-simulated | met |
+| hold_edge_delay | 300 to 312 ns at code 30 | 309.8 (ff_hot) | channel | co-simulated | met |
+| valid_delay | 199 to 202 ns | 200.14 (ss_cold) | channel | co-simulated | met |
+| hold_length | 2499 to 2502 ns | 2500.06 (ss_cold) | channel | co-simulated | met |
+| reset_length | 159 to 162 ns | 159.95 (ss_cold) | channel | co-simulated | met |
+| rearm_error | 2 mV or less | 0.010 (tt) | rearm | co-simulated | met |
+| ignored_error | 2 mV or less | 0.011 (tt) | rearm | co-simulated | met |
+| release_error | 2 mV or less | 0.046 (ff_hot) | rearm | co-simulated | met |
+| ignored_in_reset | 1 | 1 | rearm | co-simulated | met |
+| dead_time | 850 ns or less | 793 (ss_cold) | deadtime | none | met |
+| false_triggers | 0 | 0 | ripple | co-simulated | met |
+| powerup_csa, _baseline, _pedestal | 5 mV or less | 0.10 (ss_cold) | powerup | co-simulated | met |
+| powerup_first_event | 2 mV or less | 0.16 (ff_hot) | powerup | co-simulated | met |
+| disc_hysteresis | 10 mV or more in every sample | 11.75 (ss_cold) | disc_mismatch | none | met |
+| disc_offset | ±20 mV, 3σ | 18.6 (ff_hot, mean + 3σ) | disc_mismatch | none | met |
+| disc_release | −20 mV or more, 3σ | −13.6 (ss_cold, mean − 3σ) | disc_mismatch | none | met |
+| pedestal_mismatch | 200 to 300 mV, 3σ | 219.3 to 285.0 (ss_cold, ff_hot) | pedestal_mismatch | none | met |
+| gates_gain, gates_pedestal | as gain_typical, pedestal, at tt | 40.38 mV/p.e., 250.1 mV (tt) | channel_gates | transistors | met |
+| gates_hold_edge_delay, gates_valid_delay | as the channel rows, at tt | 303.0 ns, 200.21 ns (tt) | channel_gates | transistors | met |
+| gates_peak_error_1pe | 2 mV or less at tt | 1.13 (tt) | channel_gates | transistors | met |
+| gates_hold_length, gates_reset_length | as the channel rows, at tt | 2500.24 ns, 159.76 ns (tt) | power | transistors | met |
+| model_agreement, sequencer rows, dark_spectrum_gain | | not built yet | | | open |
 
-The sign-off verdict is SIGNOFF OPEN: every item that fails stands in
-signoff/pending. The sequencer's gate netlist counts wrongly in some
-whole-channel runs (doc/design_notes.rst, note 4.7), which accounts for
-the pileup, droop, valid_delay and reset_length rows. At ss_cold the
-discriminator is still triggered by the tail of a 12.5 p.e. pulse 900 ns
-later, so the rearm bench's ignored-pulse run opens no window there.
+The configuration of the drawn peak detector, `signoff run
+signoff/peakdet.toml`, passes DRC, LVS and extraction, its droop_drawn
+row (0.0023 mV at worst, tt) and its stability_drawn row (48.7° at worst, tt), and its
+planted layout fault is caught by LVS. Its verdict is SIGNOFF PASS. The
+channel's verdict is SIGNOFF OPEN: the real-number model, the sequencer's
+bench and flow and the dark-count spectrum are not built yet and stand in
+signoff/pending with their rows.
 
-The planted fault (tests/faults/outbuf_miller_to_ground.patch, the
-buffer's Miller capacitor returned to vss) is caught by the
-stability_buffer row.
+The planted faults are caught: the output buffer's Miller capacitor
+returned to vss (tests/faults/outbuf_miller_to_ground.patch) by the
+stability_buffer row, and the detector's load resistor wired to the
+wrong lane (tests/faults/peakdet_resistor_end_on_nr.patch) by LVS.
 
-The full run took 54 minutes of sign-off time on 8 cores, about 3.6 CPU
-hours, most of it in the whole-channel transients. A 0.9 µs run of the
-channel takes about 2.5 minutes, of which the sequencer's 1262
-transistors take nearly all. On a 2-core machine the run would exceed
+## 5. Run time
+
+The final `.ci/run` in a clean clone took 46 minutes of wall time on 8
+cores and 180 CPU-minutes in all, with the three 100 µs power-up runs
+sharing the machine for its first 25 minutes. The two benches that run the
+sequencer as transistors take about 52 CPU-minutes of it (power
+alone about 34, on one core for most of the run), so the
+specification's 30-minute aim and the 120 CPU-minute budget are both
+missed, and the item ci-time stands in signoff/pending. On a 2-core
+machine the run is expected to take about 95 minutes, inside
 CI's 120 minutes.
 
-## 5. Documents
+## 6. Documents
 
 The datasheet is doc/datasheet.rst, the plan's review with its results
-is doc/design_review.rst, and each design failure met so far is in
-doc/design_notes.rst. The figures in doc/figures are written by
-scripts/plot_datasheet.py (Python with matplotlib, which CI does not need) from the channel and inl_high runs at tt.
+is doc/design_review.rst, each design failure met so far is in
+doc/design_notes.rst, and the crossings of the ranges are tabled in
+doc/crossings.rst, which `make crossings` writes. The figures in
+doc/figures are written by scripts/plot_datasheet.py (Python with
+matplotlib) from the channel and inl_high runs at tt, and by
+scripts/plot_layout.py (KLayout's Python module) from the drawn peak
+detector.
