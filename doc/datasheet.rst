@@ -266,18 +266,18 @@ Block     Topology                                                         Curre
 ========= ================================================================ ==========
 bias      lvt PMOS cascode mirrors, ladder taps with RC filters, filter    60 µA
           bypass while rst_n is low
-csa       lvt PMOS pair (7000/0.35 µm, 1 mA each), cascoded folded          2.2 mA
+csa       lvt PMOS pair (7000/0.35 µm, 1 mA each), cascoded folded         2.2 mA
           cascode, 4 pF and 124 kΩ feedback, seven switched range units,
           transmission-gate reset while rst_n is low
 shaper    two-stage Miller amplifier, Rs 110 kΩ, Cd 0.5 pF, Rpz 1 MΩ,      0.3 mA
           feedback T of 2 × 356 kΩ, 2 × 309 fF and 371 fF to vss
-disc      lvt PMOS pair (40/1 µm), diode loads with cross-coupled pair at   0.17 mA
+disc      lvt PMOS pair (40/1 µm), diode loads with cross-coupled pair at  0.17 mA
           0.6, 2 µA hysteresis sink steered by the output, second stage,
           inverters
 peakdet   lvt PMOS OTA, PMOS charger and cascode window switch, 4 pF MIM,  0.09 mA
           steered 10 µA weak sink, 30 µA reset sink, drawn in Magic
 outbuf    unity-gain two-stage Miller amplifier, lvt PMOS input            0.26 mA
-sequencer sky130_fd_sc_hd gates, 19 flip-flops with the reset             logic
+sequencer sky130_fd_sc_hd gates, 19 flip-flops with the reset              logic
           synchroniser, clock buffers
 ========= ================================================================ ==========
 
