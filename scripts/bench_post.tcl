@@ -212,9 +212,7 @@ proc post_channel_gates {} {
     set events {}
     foreach name {1pe 3pe} {
         set waves [load_gates cg_$name]
-        set event [measure::event $waves [setting pulse_$name]]
-        event_timing $name $event
-        dict set events $name $event
+        dict set events $name [dict get [events $waves $name] $name]
         lappend runs $waves [setting pulse_$name]
     }
     lone_event_figures [dict get $events 1pe] [dict get $events 3pe]
