@@ -129,7 +129,9 @@ proc main {} {
     figure first_event_error_mv [expr {1e3 * abs([dict get $start held] - [dict get $lone held])}]
 }
 
-if {[catch main message]} {
-    puts stderr "powerup.tcl: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch main message]} {
+        puts stderr "powerup.tcl: $message"
+        exit 1
+    }
 }
