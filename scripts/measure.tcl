@@ -182,6 +182,21 @@ proc measure::extremes {times values from to} {
     return [list $highest $lowest]
 }
 
+# Largest sample within [from, to] and its time.
+proc measure::peak {times values from to} {
+    set highest ""
+    foreach time $times value $values {
+        if {$time >= $from && $time <= $to && ($highest eq "" || $value > $highest)} {
+            set highest $value
+            set at $time
+        }
+    }
+    if {$highest eq ""} {
+        error "no sample between $from and $to"
+    }
+    return [list $highest $at]
+}
+
 # Time average of values over [from, to], by the trapezoid rule.
 proc measure::average {times values from to} {
     if {$to <= $from} {

@@ -5,67 +5,16 @@
 # Usage: tclsh scripts/powerup.tcl, as a sign-off command bench. The
 # ramp lasts POWERUP_RAMP seconds, 1 us unless that is set.
 
-source [file join [file dirname [file normalize [info script]]] bench_post.tcl]
+source [file join [file dirname [file normalize [info script]]] command.tcl]
 
 # Two simulations are needed, because the co-simulated logic can be
 # loaded only once a process: the operating point of the channel held in
 # RESET, and the ramp itself with the logic acting.
-proc require_environment {} {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists ::env($name)]} {
-            error "$name is not set"
-        }
-    }
-}
-
-proc write_deck {name logic control} {
-    set lines [list "* shipeak power-up bench, $name" \
-        ".include $::env(SIGNOFF_HEADER)" \
-        ".include $::env(SIGNOFF_NETLIST)" \
-        ".include bench/fixture.spice" \
-        ".include $logic" \
-        {*}$control ".end"]
-    set path [file join $::run_dir $name.sp]
-    set handle [open $path w]
-    puts $handle [join $lines "\n"]
-    close $handle
-    return $path
-}
-
-# ngspice runs from the project's root, where the fixture's includes lie.
-proc simulate {name path} {
-    set log [file join $::run_dir $name.log]
-    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
-        error "ngspice failed on $name: see $log"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    if {[regexp -line {^Error.*$} $text line]} {
-        error "$name: $line"
-    }
-    return $text
-}
-
-# The logic view with the project's root written in, since no sign-off
-# deck substitution reaches a command bench's own decks.
-proc cosim_view {root} {
-    set handle [open [file join $root bench sequencer_cosim.spice] r]
-    set text [read $handle]
-    close $handle
-    set text [string map [list {$ROOT} $root build/port_cells.spice $root/build/port_cells.spice] $text]
-    set path [file join $::run_dir sequencer_cosim.spice]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
-
 proc operating_value {text name} {
-    if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+    if {[catch {printed_value $text $name}]} {
         error "operating point gave no $name"
     }
-    return $value
+    return [printed_value $text $name]
 }
 
 proc main {} {
@@ -92,7 +41,7 @@ proc main {} {
         lappend control "let $name = v($node)" "echo \"$name = \$&$name\""
     }
     lappend control .endc
-    set text [simulate op [write_deck op bench/sequencer_reset.spice $control]]
+    set text [simulate op [write_deck op {bench/fixture.spice bench/sequencer_reset.spice} $control]]
     foreach {name node} $nodes {
         set operating($name) [operating_value $text $name]
     }
@@ -109,7 +58,7 @@ proc main {} {
         "alterparam reset1 = [expr {$first + 0.8e-6}]" \
         "alterparam npe2 = 1" "alterparam t2 = $second" \
         reset "tran 0.5n $stop 0 0.5n" "wrdata [file join $::run_dir powerup.dat] [join $saved]" .endc]
-    simulate ramp [write_deck ramp [cosim_view $root] $control]
+    simulate ramp [write_deck ramp [list bench/fixture.spice [cosim_view $root]] $control]
 
     # ------------------------------------------------------------ figures
     set waves [load powerup]

@@ -92,6 +92,19 @@ test extremes-ends {interpolated ends count} -body {
     measure::extremes {0 2} {0 2} 0.5 1.5
 } -result {1.5 0.5}
 
+test peak-time {largest sample and its time, whichever comes first} -body {
+    list [measure::peak {0 1 2 3 4} {0 0.3 0.1 0.2 0} 0 4] \
+         [measure::peak {0 1 2 3 4} {0 0.2 0.1 0.3 0} 0 4]
+} -result {{0.3 1} {0.3 3}}
+
+test peak-window {samples outside the window are left out} -body {
+    measure::peak {0 1 2 3 4} {0 0.3 0.1 0.2 0.9} 2 3
+} -result {0.2 3}
+
+test peak-empty {a window with no sample fails} -body {
+    measure::peak {0 1 2} {0 1 2} 1.2 1.8
+} -returnCodes error -match glob -result {no sample between*}
+
 test settled-last-outside {settling ends at the last sample outside the band} -body {
     set times  {0   1    2    3    4    5}
     set values {0   0.5  1.2  0.9  1.01 1.0}
