@@ -93,6 +93,7 @@ powerup-slow: sequencer layout
 # ---------------------------------------------------------------- tests
 tests:
 	tclsh tests/all.tcl
+	python3 -m unittest discover -s tests -p 'test_*.py'
 
 test: tests sequencer layout
 	@status=0; \

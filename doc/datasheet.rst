@@ -126,10 +126,9 @@ than about 60 ns. rst_n must stay low for 10 µs after the supply is up,
 because the preamplifier's bias node, loaded by its folding sinks'
 gates, takes 4.5 µs at ss_cold. With that, the preamplifier output, the
 shaper baseline and the held pedestal settle within 0.1 mV of their
-operating points (powerup bench, 1 µs ramp). When the start-up path
-opens, the reset gate's charge moves the shaper output by about 10 mV
-for a microsecond, so the first event should come 1.5 µs or more after
-rst_n rises.
+operating points (powerup bench, 1 µs ramp). The bypass switches and
+the preamplifier's gate carry charge-balancing dummies, so the shaper
+output moves by less than 0.5 mV when the start-up path opens.
 
 With a 100 µs ramp (make powerup-slow, run once on this netlist), the
 three nodes settle within 0.4 µV of their operating points and stay

@@ -370,21 +370,76 @@ the first pulse of every bench at 220 ns, which then read 4 mV low and
 spoiled every figure that used it as a reference. 0.1 µs releases the
 path 70 ns after rst_n rises.
 
-4.12 First event on the start-up path's release (open)
-------------------------------------------------------
+4.12 First event on the start-up path's release
+-----------------------------------------------
 
 The datasheet plot of the final channel run showed the shaper 10 mV
 above its baseline when the first pulse arrived at 220 ns. The bias
 block, preamplifier and shaper were run alone with rst_n released and
 their nets saved: when the start-up path opens, 75 ns after rst_n rises,
 the preamplifier output steps 6 mV down and recovers with its 500 ns
-feedback constant, while vcm and the input stay within 1 mV. The step is
-the charge of the reset transmission gate, about 24 fC left on the
-input, and the shaper turns it into a 10 mV bump that lasts about a
-microsecond. Every whole-channel bench places its first pulse 145 ns
-after the release, so the figures that take the first event as their
-reference (the 1 p.e. of channel, inl_high and pileup, the lone pulse of
-rearm, the reference of ripple) carry part of that bump. All their rows
-are met with it. The mend, a smaller or charge-balanced gate released
-after the bias block's bypass, with the first pulse moved past 1.5 µs,
-was not made, and the item stands in signoff/pending.
+feedback constant, and the shaper turns the step into a bump of 11 mV at
+tt, 5.5 mV at ss_cold and 18 mV at ff_hot that lasts about a
+microsecond. The preamplifier's reset gate was first blamed, but with
+the bias block's bypass held closed the gate alone gave 0.2 to 0.5 mV.
+The cause is the bypass switch of the vcm filter, which leaves about
+100 µV on vcm as it opens, and vcm reaches the preamplifier output with
+its noise gain of about 80. The vsh switch adds 1 to 2.5 mV through the
+shaper. Releasing the preamplifier 1.5 µs after the bypass still left 2
+to 3 mV from vsh. The bypass switches are now 1 µm wide instead of 4 µm,
+each with a 0.6 µm dummy on the filter side driven by the opposite
+phase, and the preamplifier's gate has half-size dummies on its input.
+The bump is now 0.20 mV at tt, 0.32 mV at ss_cold and 0.42 mV at
+ff_hot. The narrower switches slow the start-up, so the baseline now
+stays within 5 mV from 8.0 µs after the supply ramp starts at ss_cold
+(7.0 µs before), still inside the 11 µs for which the powerup bench
+holds rst_n low.
+
+5. Model and logic benches
+==========================
+
+5.1 Model set-up taking 22 s
+----------------------------
+
+The first model searched its shaping time by bisection over a peak time
+found on a 0.05 ns grid, 3.2 million evaluations of the pulse in Icarus,
+which took 22 s before the first step. The peak time is now bisected on
+the sign of the pulse's analytic slope, and the set-up takes
+milliseconds.
+
+5.2 Trigger at time zero
+------------------------
+
+The model's testbench left vth at 0 V until the threshold was sampled at
+50 ns, so the discriminator fired at 8 ns and opened a window before the
+first pulse. The threshold now follows the shaper 20 mV above it until
+the sample is taken, as the fixture's sampling switch does.
+
+5.3 Dark-count spectrum of single photo-electrons only
+------------------------------------------------------
+
+The first Verilator build of the dark-count run gave 3000 events, all
+within 8 mV of the 1 p.e. peak, while Icarus gave cross-talk events at
+2 and 3 p.e. Verilator takes the seed argument of $urandom as a new seed
+at every call, so the arrival times and the cross-talk draws repeated
+themselves. The model and the dark-count testbench now draw from their
+own 64-bit xorshift generators, which give the same numbers in both
+simulators.
+
+5.4 Verilator build of 22 MB
+----------------------------
+
+Verilator unrolled the model's nested set-up bisections into 22 MB of
+C++, which took 87 s to compile. The build now limits loop unrolling to
+one pass (--unroll-count 1), which leaves 0.2 MB and 21 s of compile.
+
+5.5 Step size of the co-simulated benches
+-----------------------------------------
+
+make test overran its CPU budget, and the co-simulated benches, which
+take most of it, run with a 0.5 ns maximum step. The channel bench was
+run at tt with 1 ns and 2 ns instead. Every figure came out the same to
+five digits and the run took 2% less CPU, because the step is set by
+the clock edges, not by the limit: the run kept 25,724 time points in
+4.1 µs, 0.16 ns on average, nearly all at the kit cells on the logic's
+ports as they switch. The limit stays at 0.5 ns.

@@ -121,7 +121,12 @@ proc run_front {} {
                 "let vth_v = v(so) + 0.02" {alter vth dc = $&vth_v}
         }
         lappend control "noise v(so) vref dec 20 1k 1g" "let noise_${range}_v = onoise_total" \
-            "echo \"noise_${range}_v = \$&noise_${range}_v\"" \
+            "echo \"noise_${range}_v = \$&noise_${range}_v\""
+        # the high range's spectrum, for the datasheet
+        if {$range eq "high"} {
+            lappend control "wrdata [file join $::run_dir front_noise_high.dat] noise1.onoise_spectrum"
+        }
+        lappend control \
             "save so" "tran 0.5n $front_stop 0 0.5n" "wrdata [file join $::run_dir front_$range.dat] v(so)"
     }
     lappend control .endc

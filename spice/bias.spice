@@ -67,18 +67,29 @@ XCsh4   vsh        vss             sky130_fd_pr__cap_mim_m3_1  w=29 l=29
 
 * ---------------------------------------------------------------- start-up
 * While rst_n is low the filter resistors are bypassed, so vcm and vsh
-* charge from the ladder in about 1 us, where the vcm filter with the
-* preamplifier's decoupling would take about 80 us. Tap and filter sit at
-* one voltage once settled, so the open switches carry no current.
+* charge from the ladder through the switches, where the vcm filter with
+* the preamplifier's decoupling would take about 80 us. Tap and filter sit
+* at one voltage once settled, so the open switches carry no current.
 * rst_n reaches the switches through 50 kOhm and 2 pF (0.1 us), so the
 * 20 ns reset pulses that end an event leave the front end alone.
 XRst    rst_n      rst_slow vss    sky130_fd_pr__res_high_po   w=0.35 l=50
 XCst    rst_slow   vss             sky130_fd_pr__cap_mim_m3_1  w=31.6 l=31.6
 XMstp   start      rst_slow vdd vdd sky130_fd_pr__pfet_01v8    w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMstn   start      rst_slow vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* wide for a few kOhm at 0.7 V from a 1.62 V gate, short for little charge
-XMbcm   tapcm      start vcm  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbsh   tapsh      start vsh  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsbp   startb     start vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMsbn   startb     start vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Any charge the switches leave on vcm reaches the preamplifier output with
+* its noise gain of about 80, so they are kept narrow. At 15 kOhm (0.7 V
+* from a 1.62 V gate) each adds half the ladder's 30 kOhm to the start-up.
+XMbcm   tapcm      start vcm  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbsh   tapsh      start vsh  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Dummies on the filter side, driven by startb, take back that charge.
+* They are a little over half size, because the tap side is a high
+* impedance and most of the channel charge leaves toward the filter.
+XMdcm   vcm        startb vcm vss  sky130_fd_pr__nfet_01v8     w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMdsh   vsh        startb vsh vss  sky130_fd_pr__nfet_01v8     w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * ---------------------------------------------------------------- wiring
 Cwcsa   ib_csa     vss   20f

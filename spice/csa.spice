@@ -142,6 +142,10 @@ XMsb_p  startb start vdd  vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2
 XMsb_n  startb start vss  vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
 XMrst_n in    start  out  vss   sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
 XMrst_p in    startb out  vdd   sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58
+* Half-size dummies on the input, driven by the opposite phase, take back
+* the channel and overlap charge that each device leaves there as it opens.
+XMdum_n in    startb in   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMdum_p in    start  in   vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * ---------------------------------------------------------------- wiring
 Cwin    in    vss   50f
