@@ -3,9 +3,10 @@
 * model_detector.spice   follow offset, tracking error, droop, buffer
 * ------------------------------------------------------------------------
 * scripts/model.tcl includes this after the corner's header and netlist and
-* adds the analyses, with the baseline, the two pulse heights and the
-* pulse's time constant taken from the front-end run.
+* adds the analyses. The detector takes the shaper's own pulses, and its
+* control ports are driven as the sequencer would drive them.
 
+.include spice/sipm.spice
 .include build/port_cells.spice
 
 * Kit cells switch at femtofarad nodes, so the step is held short at
@@ -15,7 +16,7 @@
 * ---------------------------------------------------------------- sequence
 * Two events, each RESET, ARMED, WINDOW from a trigger 60 ns after the
 * pulse, the hold edge 300 ns later, then 2.5 us of HOLD.
-.param base = 0.25  height1 = 0.08  height2 = 0.44  tau = 170n
+.param npe1 = 2  npe2 = 11
 .param pulse1 = 0.6u  pulse2 = 4.0u
 .param trigger = 60n  window = 300n  hold = 2.5u  reset = 160n
 .param edge = 1n
@@ -23,27 +24,27 @@
 .param open2 = {pulse2 + trigger}  close2 = {open2 + window}  clear2 = {close2 + hold}
 
 * ---------------------------------------------------------------- supplies and references
-Vdd      vdd      0        {vdd}
-Vref     vref_s   0        1.2
-Rref     vref_s   vref     1k
-Ibias    ibias    0        10u
-Cibias   ibias    0        1p
-Xbias    vdd 0 ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf vdd bias
+Vdd     vdd    0      {vdd}
+Vref    vrefs  0      1.2
+Rref    vrefs  vref   1k
+Ibias   ibias  0      10u
+Vrange  range  0      0
+Vth     vth    0      0.27
 
-* unused bias outputs into ground
-Vib_csa    ib_csa    0  0
-Vib_shaper ib_shaper 0  0
-Vib_disc   ib_disc   0  0
+* ---------------------------------------------------------------- front end and detector
+Xbias   vdd 0 ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf vdd bias
+Xcsa    vdd 0 in co vcm range ib_csa vdd csa
+Xsh     vdd 0 co sh vsh ib_shaper shaper
+Xdisc   vdd 0 sh vth trig ib_disc disc
+Xdut    vdd 0 sh hold hold charge arm clear ib_peakdet peakdet
+Xbuf    vdd 0 hold out ib_outbuf outbuf
+Cadc    out    0      2p
+Cw_sh   sh     0      30f
 
-* ---------------------------------------------------------------- shaper-like source
-* CR-RC pulses peaking tau after their start, on the baseline, through the
-* shaper's closed-loop output impedance near the detector's crossover and
-* its wire load.
-Bsig     sig      0        V = {base}
-+        + {height1} * (time > {pulse1} ? (time - {pulse1}) / {tau} * exp(1 - (time - {pulse1}) / {tau}) : 0)
-+        + {height2} * (time > {pulse2} ? (time - {pulse2}) / {tau} * exp(1 - (time - {pulse2}) / {tau}) : 0)
-Rsrc     sig      sh       400
-Csh      sh       0        20f
+* ---------------------------------------------------------------- detector
+Xdet    in 0 sipm
+Xp1     in 0 sipm_pulse npe={npe1} t0={pulse1}
+Xp2     in 0 sipm_pulse npe={npe2} t0={pulse2}
 
 * ---------------------------------------------------------------- control ports from kit cells
 Vcharge_s charge_s 0  PWL(0 {vdd} {close1} {vdd} {close1+edge} 0 {clear1} 0 {clear1+edge} {vdd}
@@ -55,8 +56,3 @@ Vclear_s  clear_s  0  PWL(0 {vdd} {reset} {vdd} {reset+edge} 0 {clear1} 0 {clear
 Xdrv_charge charge_s 0 0 vdd vdd charge sky130_fd_sc_hd__buf_2
 Xdrv_arm    arm_s    0 0 vdd vdd arm    sky130_fd_sc_hd__buf_2
 Xdrv_clear  clear_s  0 0 vdd vdd clear  sky130_fd_sc_hd__buf_2
-
-* ---------------------------------------------------------------- detector, buffer and ADC load
-Xdut     vdd 0 sh hold hold charge arm clear ib_peakdet peakdet
-Xbuf     vdd 0 hold out ib_outbuf outbuf
-Cadc     out      0        2p

@@ -443,3 +443,16 @@ five digits and the run took 2% less CPU, because the step is set by
 the clock edges, not by the limit: the run kept 25,724 time points in
 4.1 µs, 0.16 ns on average, nearly all at the kit cells on the logic's
 ports as they switch. The limit stays at 0.5 ns.
+
+5.6 Droop read from the detector's settling
+-------------------------------------------
+
+The model's first detector run drove the peak detector alone with a
+one-pole CR-RC pulse peaking at the measured 216 ns, and gave a droop of
+121 µV/µs at tt, against 0.06 to 0.09 mV over 2.5 µs in the droop row.
+The hold node was saved through HOLD: it settled 0.18 mV in the first
+microsecond after the valid time and then stayed within 5 µV, because
+the slow pulse was still falling through HOLD and pulled the hold node
+through the open window switch. The detector run now takes the shaper's
+own pulses from the bias block, preamplifier and shaper, and gives 14 to
+37 µV/µs at tt, in line with the droop row.

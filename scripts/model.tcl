@@ -144,13 +144,12 @@ proc run_front {} {
 }
 
 # ---------------------------------------------------------------- detector and buffer
-proc run_detector {baseline heights peaking} {
+proc run_detector {charges} {
     global detector_pulses detector_trigger detector_window detector_hold valid_delay
     lassign $detector_pulses first second
     set control [list .control \
-        "alterparam base = $baseline" \
-        "alterparam height1 = [lindex $heights 0]" "alterparam height2 = [lindex $heights 1]" \
-        "alterparam tau = $peaking" "alterparam pulse1 = $first" "alterparam pulse2 = $second" \
+        "alterparam npe1 = [lindex $charges 0]" "alterparam npe2 = [lindex $charges 1]" \
+        "alterparam pulse1 = $first" "alterparam pulse2 = $second" \
         "alterparam trigger = $detector_trigger" "alterparam window = $detector_window" \
         "alterparam hold = $detector_hold" reset \
         "save sh hold out" "tran 0.5n [expr {$second + $detector_trigger + $detector_window + $detector_hold}] 0 1n"]
@@ -225,10 +224,8 @@ proc run_disc {threshold} {
 proc block_parameters {} {
     set front [run_front]
     set baseline [dict get $front baseline_v]
-    set rises [dict get $front rises_high]
-    set heights [list [lindex $rises 0] [lindex $rises end]]
-    set peaking [expr {1e-9 * [dict get $front peaking_high_ns]}]
-    set parameters [dict merge $front [run_detector $baseline $heights $peaking] \
+    set charges [dict get $::front_charges high]
+    set parameters [dict merge $front [run_detector [list [lindex $charges 0] [lindex $charges end]]] \
         [run_disc [expr {$baseline + $::threshold_over}]]]
     foreach name $::model_parameters {
         if {![dict exists $parameters $name]} {
