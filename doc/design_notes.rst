@@ -223,6 +223,21 @@ zero is set above 150 ns so that the residual tail is spread over the
 rejected, because the zero also lifts the preamplifier's white noise: a
 scratch bench of it gave an SNR of 12.3 at tt.
 
+3.10 Trip offset over its limit after a netlist change
+-------------------------------------------------------
+
+After four devices were added to the bias block (section 4.12), every
+mismatch sample of the discriminator drew new values, and its rising
+trip point read 20.8 mV above vth at mean plus 3σ at ff_hot, over the
+20 mV limit that it had met at 18.6 mV. The offset's σ was 3.3 mV around
+a mean of 10.9 mV, so the margin had rested on the draw. The input pair
+(now 56/1.4 µm), the diode and cross-coupled loads (26.6/2 and 16/2 µm)
+and the second stage (8.5/2.8 and 5.7/1.4 µm) each got twice the area
+at the same W/L, so their bias points stay where they were. With the
+same 30 samples at ff_hot, σ fell to 2.3 mV and mean plus 3σ to
+16.6 mV. Doubling the pair alone gave 18.8 mV, and the pair with the
+loads 18.3 mV.
+
 4. Channel
 ==========
 

@@ -135,8 +135,8 @@ def noise_figure(run):
     axis.loglog(waves["time"], [1e9 * value for value in density], color="tab:blue")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("noise (nV/√Hz)")
-    axis.set_title("Noise at the shaper output, high range (.noise of the model bench's "
-                   "front-end run, tt, schematic)", fontsize=9)
+    axis.set_title("Noise at the shaper output, high range\n(.noise in the model bench's "
+                   "front-end run, tt, extracted peak detector as load)", fontsize=9)
     axis.grid(alpha=0.3, which="both")
     figure.tight_layout()
     figure.savefig(FIGURES / "noise_tt.png", dpi=90)
@@ -165,7 +165,7 @@ def spectrum_figure(run):
     axis.set_xlabel("held output (mV)")
     axis.set_ylabel("events")
     axis.legend(fontsize=7)
-    axis.set_title(f"Dark counts, 500 kHz, 8% cross-talk, hold code 255, {len(values)} events "
+    axis.set_title(f"Dark counts at 500 kHz, 8% cross-talk, hold code 255, {len(values)} events\n"
                    "(spectrum bench, tt, model)", fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()

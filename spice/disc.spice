@@ -13,19 +13,20 @@ XMpb    pb    pb    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=10   l=1    ad=2.9
 XCpb    pb    vdd               sky130_fd_pr__cap_mim_m3_1  w=8   l=8
 
 * ---------------------------------------------------------------- input stage
-* 60 uA tail, lvt pair for an input down to 0.2 V
+* 60 uA tail, lvt pair for an input down to 0.2 V. The pair, the loads
+* and the second stage are sized for a trip offset of 2.3 mV rms.
 XMtail  tail  pb    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=60   l=1    ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMinp   outa  in    tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=40   l=1    ad=11.6 as=11.6 pd=80.58  ps=80.58
-XMinn   outb  vth   tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=40   l=1    ad=11.6 as=11.6 pd=80.58  ps=80.58
+XMinp   outa  in    tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=56   l=1.4  ad=16.24 as=16.24 pd=112.58 ps=112.58
+XMinn   outb  vth   tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=56   l=1.4  ad=16.24 as=16.24 pd=112.58 ps=112.58
 
 * ---------------------------------------------------------------- loads
 * The cross-coupled pair is 0.6 times the diodes' width, so it raises the
 * first stage's gain but has no second stable state of its own. lvt and wide
 * for a low Vgs, so the pair stays saturated at an input of 0.25 V.
-XMda    outa  outa  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=18.8 l=1.4  ad=5.45 as=5.45 pd=38.18  ps=38.18
-XMdb    outb  outb  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=18.8 l=1.4  ad=5.45 as=5.45 pd=38.18  ps=38.18
-XMxa    outa  outb  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=11.2 l=1.4  ad=3.25 as=3.25 pd=23.38  ps=23.38
-XMxb    outb  outa  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=11.2 l=1.4  ad=3.25 as=3.25 pd=23.38  ps=23.38
+XMda    outa  outa  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=26.6 l=2    ad=7.71 as=7.71 pd=53.78  ps=53.78
+XMdb    outb  outb  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=26.6 l=2    ad=7.71 as=7.71 pd=53.78  ps=53.78
+XMxa    outa  outb  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=16   l=2    ad=4.64 as=4.64 pd=32.58  ps=32.58
+XMxb    outb  outa  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=16   l=2    ad=4.64 as=4.64 pd=32.58  ps=32.58
 
 * ---------------------------------------------------------------- hysteresis
 * A 2 uA sink is steered by the output onto the load of the side that has
@@ -39,10 +40,10 @@ XMhb    outb  n2    nh    vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.2
 * ---------------------------------------------------------------- second stage
 * Long devices, because the mirror and sec sit at different drain voltages
 * at the trip point and short ones turn that into an offset.
-XMoa    mir   outa  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=6    l=2    ad=1.74 as=1.74 pd=12.58  ps=12.58
-XMob    sec   outb  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=6    l=2    ad=1.74 as=1.74 pd=12.58  ps=12.58
-XMpm    mir   mir   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16 as=1.16 pd=8.58   ps=8.58
-XMps    sec   mir   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16 as=1.16 pd=8.58   ps=8.58
+XMoa    mir   outa  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=8.5  l=2.8  ad=2.47 as=2.47 pd=17.58  ps=17.58
+XMob    sec   outb  vss   vss   sky130_fd_pr__nfet_01v8_lvt w=8.5  l=2.8  ad=2.47 as=2.47 pd=17.58  ps=17.58
+XMpm    mir   mir   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=5.7  l=1.4  ad=1.65 as=1.65 pd=12.0   ps=12.0
+XMps    sec   mir   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=5.7  l=1.4  ad=1.65 as=1.65 pd=12.0   ps=12.0
 
 * ---------------------------------------------------------------- output buffer
 XMi1p   n1    sec   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58   ps=2.58
