@@ -236,7 +236,10 @@ and the second stage (8.5/2.8 and 5.7/1.4 µm) each got twice the area
 at the same W/L, so their bias points stay where they were. With the
 same 30 samples at ff_hot, σ fell to 2.3 mV and mean plus 3σ to
 16.6 mV. Doubling the pair alone gave 18.8 mV, and the pair with the
-loads 18.3 mV.
+loads 18.3 mV. The larger devices slow the decision: the delay at 10 mV
+overdrive rose from 9.6 to 17.4 ns at tt (17.9 ns at ss_cold, model
+bench), inside the 20 ns target, and trig's release after 12.5 p.e.
+from 737 to 750 ns at tt.
 
 4. Channel
 ==========

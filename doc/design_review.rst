@@ -36,7 +36,7 @@ every other block as its hand-written SPICE with estimated wire loads.
        the channel gain fell to 34 to 36 mV/p.e. at tt.
      - high
      - k = Rf2/(Rs + Rpz) set near 0.64, vsh = 0.43 V.
-     - gain_typical and gain_corners rows, channel bench. Met: 40.13 mV/p.e. at tt, 39.44 to 40.13 over the corners.
+     - gain_typical and gain_corners rows, channel bench. Met: 40.44 mV/p.e. at tt, 39.16 to 40.44 over the corners.
    * - DR2
      - A detector clamped below the baseline while armed saturates its
        OTA, and the loop overshoots by 20 to 60 mV when the window
@@ -44,7 +44,7 @@ every other block as its hand-written SPICE with estimated wire loads.
      - high
      - The loop stays linear while armed: charging on and a weak sink,
        released by the trigger. No clamp level.
-     - peak_error_1pe row (2 mV), channel bench, every corner. Met: 0.70 to 1.84 mV over the corners.
+     - peak_error_1pe row (2 mV), channel bench, every corner. Met: 0.77 to 1.05 mV over the corners.
    * - DR3
      - Ladder noise on vcm is amplified 84 times with the signal, and
        reset kicks through the ladder self-trigger the channel.
@@ -52,22 +52,23 @@ every other block as its hand-written SPICE with estimated wire loads.
      - vcm and vsh each behind their own RC low-pass of 10 µs or more,
        no reset level on the ladder, bias block and vref source
        impedance in the noise and ratio benches.
-     - snr row, noise bench with the bias block. Met: 18.3 (ff_hot) to 29.2 (ss_cold).
+     - snr row, noise bench with the bias block. Met: 18.3 (ff_hot) to 29.3 (ss_cold).
    * - DR4
      - The synchroniser's 20 to 30 ns latency was added to the hold
        delay.
      - medium
      - The counter ends the window at code minus two cycles.
-     - hold_edge_delay row at code 30 on the whole channel. The Icarus
-       bench at codes 0, 1, 2, 3, 100 and 255 is not built yet
-       (pending seq_bench). Met: 304.1 ns (tt) to 309.8 ns (ff_hot).
+     - hold_edge_delay row at code 30 on the whole channel. Met: 304.2 ns (ff_hot) to 309.7 ns (ss_cold).
+       seq_bench checks the hold edge at codes 0, 1, 2, 3, 100 and 255,
+       each with the trigger early and late in the clock cycle, in the
+       RTL inside the model: no failure in 365 checks.
    * - DR5
      - Hold charge dumped into a reset tap left the capacitor above the
        baseline, so 1 p.e. arriving 200 ns after a re-arm read high.
      - medium
      - Reset by a strong sink with the loop closed, 16 cycles, no
        reference.
-     - rearm_error row (2 mV), rearm bench, now after a real HOLD and RESET (S4). Met: 0.0022 to 0.010 mV over the corners.
+     - rearm_error row (2 mV), rearm bench, now after a real HOLD and RESET (S4). Met: 0.00007 to 0.00064 mV over the corners.
    * - DR6
      - With Cd of 1 to 2 pF the CSA's closed-loop output resistance in
        series with Rs moved the range ratio by 2.7 to 5.5%.
@@ -88,7 +89,7 @@ every other block as its hand-written SPICE with estimated wire loads.
        row.
      - medium
      - Crest 2 mV, switch drive 1 mV.
-     - pedestal_shift and pedestal_shift_stretch rows. Both met: 2.55 to 2.86 mV over the corners.
+     - pedestal_shift and pedestal_shift_stretch rows. Both met: 2.27 to 2.96 mV over the corners.
    * - DR9
      - The detector loop's crossover rises with the charger's gm, so
        60° at 1 µA fell to 13 to 29° at the tracking current.
@@ -101,7 +102,7 @@ every other block as its hand-written SPICE with estimated wire loads.
        HOLD outlasted the 2.5 µs of the droop row.
      - medium
      - HOLD of 250 cycles, valid from 20 cycles after the hold edge.
-     - valid_delay row on the whole channel, droop bench. Both met at every corner: valid 200.07 to 200.14 ns after the hold edge, droop 0.051 to 0.086 mV.
+     - valid_delay row on the whole channel, droop bench. Both met at every corner: valid 200.07 to 200.14 ns after the hold edge, droop 0.047 to 0.080 mV. seq_bench checks both edges of valid in every event: no failure.
    * - DR11
      - About 100 to 130 µs of whole-channel transient is 40 to 90 CPU
        minutes.
@@ -125,7 +126,7 @@ every other block as its hand-written SPICE with estimated wire loads.
      - Armed sink sized to follow the steepest full-scale tail (about
        10 µA on 4 pF). The sequence is in the rearm bench.
      - ignored_error row (2 mV), with ignored_in_reset to show that the
-       case is the one meant. Met at every corner: 0.0071 to 0.011 mV, now that trig releases 720 to 793 ns after the pulse (S3).
+       case is the one meant. Met at every corner: 0.00069 to 0.0014 mV, now that trig releases 738 to 803 ns after the pulse (S3).
    * - R3
      - Ripple and clock are both 100 MHz, so a reading at one time
        after the hold edge sees one ripple phase, and buffer
@@ -134,7 +135,7 @@ every other block as its hand-written SPICE with estimated wire loads.
      - The ripple bench takes the largest distance of the output from
        its ripple-free value over a whole period after valid, at four
        ripple-to-clock phases. Buffer feedthrough is in the budget.
-     - pedestal_shift row. Met: 2.86 mV at ss_cold, the worst of four phases. The buffer passes about 2 mVpp of the ripple to out, which the 10 mV budget now carries as its own share beside the 3 mV of the held value.
+     - pedestal_shift row. Met: 2.96 mV at ss_cold, the worst of four phases. The buffer passes about 2 mVpp of the ripple to out, which the 10 mV budget now carries as its own share beside the 3 mV of the held value.
    * - R4
      - The re-arm, 1 p.e. accuracy and false-trigger figures were
        printed but had no limit, so a wrong value passed.
@@ -174,7 +175,7 @@ sequencer's gate netlist in Icarus with kit cells on its ports.
        counted every cycle of a saved 560 ns run right.
      - hold_edge_delay, valid_delay, hold_length and reset_length rows on
        the channel bench at every corner, and the gates_* rows at tt. Met:
-       hold edge 304.1 to 309.8 ns, valid 200.07 to 200.14 ns, HOLD 2500.02 to 2500.06 ns, RESET 159.95 to 159.98 ns.
+       hold edge 304.2 to 309.7 ns, valid 200.07 to 200.14 ns, HOLD 2500.02 to 2500.06 ns, RESET 159.95 to 159.98 ns.
    * - S2
      - CI took 49 minutes on 8 cores and 318 CPU-minutes.
      - high
@@ -191,21 +192,22 @@ sequencer's gate netlist in Icarus with kit cells on its ports.
        note 3.9). The case of 1 p.e. 20 ns after trig falls is its own
        row.
      - dead_time, ignored_error and release_error rows, every corner.
-       Met: trig released after 720 to 793 ns (deadtime bench), ignored_error
-       0.011 mV or less, release_error 0.046 mV or less.
+       Met: trig released after 738 to 803 ns (deadtime bench), ignored_error
+       0.0014 mV or less, release_error 0.025 mV or less.
    * - S4
      - The rearm bench skipped HOLD with an rst_n pulse.
      - medium
      - The rearm bench runs 12.5 p.e. through HOLD, RESET and re-arm,
        then 1 p.e. about 186 ns after the re-arm.
-     - rearm_error row, every corner. Met: 0.010 mV or less.
+     - rearm_error row, every corner. Met: 0.00064 mV or less.
    * - S5
      - rst_n released asynchronously into 17 flip-flops.
      - medium
      - Reset synchroniser of two flip-flops on clk in rtl/sequencer.sv.
      - Co-simulated and transistor runs release rst_n through it. The
-       flow's recovery and removal slack and the Icarus bench at every
-       phase of rst_n are not built yet (pending seq_flow, seq_bench).
+       stock flow times recovery and removal of every flip-flop that
+       reset_n drives: hold slack, removal included, 1.03 ns at the slow corner and 0.26 ns at the fast one with a 5% derate. seq_bench asserts rst_n in every state
+       and releases it at nine phases of the clock: no failure.
    * - S6
      - A second stable state of the CSA at power-up was not ruled out.
      - medium
@@ -214,7 +216,7 @@ sequencer's gate netlist in Icarus with kit cells on its ports.
        4.11).
      - powerup_csa, powerup_baseline, powerup_pedestal and
        powerup_first_event rows, every corner. Met: settled within
-       0.10 mV, first event within 0.16 mV.
+       0.80 mV, first event within 0.015 mV.
    * - S7
      - No mismatch run of the discriminator's hysteresis or of the
        pedestal.
@@ -223,13 +225,13 @@ sequencer's gate netlist in Icarus with kit cells on its ports.
        hysteresis failed (1.3 mV in one sample) and was redesigned
        (design note 3.7).
      - disc_hysteresis (every sample), disc_offset, disc_release and
-       pedestal_mismatch (3σ) rows, every corner. Met: hysteresis 11.75 mV at least, offset within 18.6 mV and release above −13.6 mV at 3σ, pedestal 219.3 to 285.0 mV at 3σ.
+       pedestal_mismatch (3σ) rows, every corner. Met: hysteresis 12.25 mV at least, offset within 16.6 mV and release above −13.4 mV at 3σ, pedestal 213.6 to 289.3 mV at 3σ (design note 3.10).
    * - S8
      - SNR judged at the shaper output with nothing said of out.
      - low
      - The noise bench also prints the rms noise at out with the
        detector tracking.
-     - snr row met at 18.3 (ff_hot) to 29.2 (ss_cold) (shaper output). At out: 18.8 (ff_hot) to 30.5 (ss_cold), the noise at out being 3% below the shaper output's.
+     - snr row met at 18.3 (ff_hot) to 29.3 (ss_cold) (shaper output). At out: 18.8 (ff_hot) to 30.5 (ss_cold), the noise at out being 3% below the shaper output's.
    * - S9
      - A 100 µs power-up ramp with the gates as transistors takes an
        hour.
@@ -237,8 +239,8 @@ sequencer's gate netlist in Icarus with kit cells on its ports.
      - The power-up bench co-simulates the logic, with a 1 µs ramp in CI
        and a 100 µs ramp in make powerup-slow.
      - make powerup-slow, run once on the final netlist at every corner:
-       the three nodes settle within 0.4 µV of their operating points and
-       enter 5 mV by 100.3 µs, the first event within 0.16 mV.
+       the three nodes settle within 10 µV of their operating points and
+       enter 5 mV by 100.4 µs, the first event within 0.031 mV.
    * - S10
      - adc_bridge's unknown band turns clock edges into x.
      - medium
@@ -250,7 +252,7 @@ sequencer's gate netlist in Icarus with kit cells on its ports.
      - medium
      - The droop is read from valid to 10 ns before RESET and scaled to
        2.5 µs.
-     - droop row, every corner: 0.051 to 0.086 mV. peakdet_droop reads 205 ns
+     - droop row, every corner: 0.047 to 0.080 mV. peakdet_droop reads 205 ns
        to 2.705 µs after the hold edge with HOLD held 3 µs.
    * - S12
      - The drawn detector's stability would be taken on a schematic
@@ -263,5 +265,5 @@ sequencer's gate netlist in Icarus with kit cells on its ports.
      - The plan's state table entered ARMED after rst_n.
      - wrong
      - Table corrected: rst_n enters RESET with clear asserted.
-     - The Icarus bench at every phase of rst_n is not built yet
-       (pending seq_bench).
+     - seq_bench asserts rst_n in every state and checks RESET with
+       clear asserted, then the restart: no failure in 365 checks.

@@ -23,8 +23,10 @@ The project holds the sources listed below.
 | spice/ | one hand-written SPICE subcircuit a block, the channel top `shipeak.spice` and the SiPM bench model |
 | layout/peakdet.tcl | the peak detector drawn in Magic from the kit's device generators |
 | rtl/sequencer.sv | the sequencer, synthesised to sky130_fd_sc_hd |
-| scripts/ | synthesis, gate netlist to SPICE, kit cells for the benches, bench measurements, power-up bench, crossings table, plots |
-| bench/ | plain ngspice testbenches, the whole-channel fixture and the two views of the logic (co-simulated, reset levels) |
+| model/shipeak.sv | the channel's real-number model, with the sequencer's RTL inside |
+| flow/ | the sequencer's design configuration, constraints and clock-tree hook for the stock OpenROAD flow |
+| scripts/ | synthesis, gate netlist to SPICE, kit cells for the benches, bench measurements, power-up, model, spectrum and flow benches, the dark-count fit, crossings table, plots |
+| bench/ | plain ngspice testbenches, the whole-channel fixture, the two views of the logic (co-simulated, reset levels), the model's block runs and the SystemVerilog testbenches of the model and the sequencer |
 | signoff/ | sign-off configurations of the channel and of the drawn peak detector, their locked limits and the pending list |
 | crossings/ | the configuration of the crossings of the ranges, run outside CI |
 | tests/ | tests of the measurement scripts, their cases and the planted faults |
@@ -33,14 +35,18 @@ The project holds the sources listed below.
 ## 2. Tools
 
 The project needs ngspice 45 with its d_cosim code model and Icarus Verilog
-13 (`ivlng`), Yosys with read_slang, Magic, Tcl 8.6 with tcltest, GNU make,
-the SKY130 PDK under `PDK_ROOT` (default /opt/pdk) and the sign-off command
+13 (`ivlng`), Verilator 5, Yosys with read_slang, Magic, the
+OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow) with
+OpenROAD, Tcl 8.6 with tcltest, Python 3 with NumPy, GNU make, the SKY130
+PDK under `PDK_ROOT` (default /opt/pdk) and the sign-off command
 `signoff`. `signoff` runs every bench at the corners of the specification,
 checks the drawn peak detector's DRC, LVS and extraction, and holds each
 figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every item that failed stands in
 signoff/pending. Python with matplotlib and KLayout's Python module write
-the figures in doc/figures and are not needed by CI.
+the figures in doc/figures and are not needed by CI. Verilator runs the
+long dark-count record of the model, and Icarus every other model and
+logic run.
 
 ## 3. Use
 
@@ -75,70 +81,82 @@ as the kit cells' transistors.
 
 | Row | Limit | Worst figure (corner) | Bench | Logic | Status |
 |---|---|---|---|---|---|
-| gain_typical | 36 to 44 mV/p.e. at tt | 40.13 (tt) | channel | co-simulated | met |
-| gain_corners | 30 to 50 mV/p.e. | 39.44 (ff_hot) | channel | co-simulated | met |
-| pedestal | 200 to 300 mV | 249.8 (ff_hot) | channel | co-simulated | met |
-| pileup | 0.1 p.e. or less | 0.016 (ff_hot) | pileup | co-simulated | met |
-| droop | 2 mV or less | 0.086 (ss_cold) | droop | co-simulated | met |
-| inl_high | 1 %FS or less | 0.82 (ff_hot) | inl_high | co-simulated | met |
-| inl_low | 1 %FS or less | 0.15 (ff_hot) | inl_low | co-simulated | met |
+| gain_typical | 36 to 44 mV/p.e. at tt | 40.44 (tt) | channel | co-simulated | met |
+| gain_corners | 30 to 50 mV/p.e. | 39.16 (ff_hot) | channel | co-simulated | met |
+| pedestal | 200 to 300 mV | 251.9 (ff_hot) | channel | co-simulated | met |
+| pileup | 0.1 p.e. or less | 0.0087 (ff_hot) | pileup | co-simulated | met |
+| droop | 2 mV or less | 0.080 (ss_cold) | droop | co-simulated | met |
+| inl_high | 1 %FS or less | 0.80 (ff_hot) | inl_high | co-simulated | met |
+| inl_low | 1 %FS or less | 0.14 (ff_hot) | inl_low | co-simulated | met |
 | range_ratio | 7.52 to 8.48, 3σ of 30 samples | 7.80 to 7.89 (mean ± 3σ, ff_hot and ss_cold) | ratio | none | met |
 | snr | 15 or more | 18.3 (ff_hot) | noise | none | met |
-| pedestal_shift | 10 mV or less | 2.86 (ss_cold) | ripple | co-simulated | met |
-| pedestal_shift_stretch | 4 mV or less, stretch | 2.86 (ss_cold) | ripple | co-simulated | met |
+| pedestal_shift | 10 mV or less | 2.96 (ss_cold) | ripple | co-simulated | met |
+| pedestal_shift_stretch | 4 mV or less, stretch | 2.96 (ss_cold) | ripple | co-simulated | met |
 | power | 10 mW or less at tt | 5.41 (tt) | power | transistors | met |
 | stability_csa_high | 45° or more | 88.2 (ss_cold) | stability | none | met |
 | stability_csa_low | 45° or more | 85.8 (ff_hot) | stability | none | met |
-| stability_shaper | 45° or more | 102.0 (tt) | stability | none | met |
+| stability_shaper | 45° or more | 101.6 (tt) | stability | none | met |
 | stability_peakdet | 45° or more | 48.7 (tt) | stability | none | met |
 | stability_buffer | 45° or more | 92.1 (ff_hot) | stability | none | met |
-| peak_error_1pe | 2 mV or less | 1.84 (ff_hot) | channel | co-simulated | met |
-| hold_edge_delay | 300 to 312 ns at code 30 | 309.8 (ff_hot) | channel | co-simulated | met |
+| peak_error_1pe | 2 mV or less | 1.05 (ff_hot) | channel | co-simulated | met |
+| hold_edge_delay | 300 to 312 ns at code 30 | 309.7 (ss_cold) | channel | co-simulated | met |
 | valid_delay | 199 to 202 ns | 200.14 (ss_cold) | channel | co-simulated | met |
 | hold_length | 2499 to 2502 ns | 2500.06 (ss_cold) | channel | co-simulated | met |
 | reset_length | 159 to 162 ns | 159.95 (ss_cold) | channel | co-simulated | met |
-| rearm_error | 2 mV or less | 0.010 (tt) | rearm | co-simulated | met |
-| ignored_error | 2 mV or less | 0.011 (tt) | rearm | co-simulated | met |
-| release_error | 2 mV or less | 0.046 (ff_hot) | rearm | co-simulated | met |
+| rearm_error | 2 mV or less | 0.00064 (ff_hot) | rearm | co-simulated | met |
+| ignored_error | 2 mV or less | 0.0014 (ff_hot) | rearm | co-simulated | met |
+| release_error | 2 mV or less | 0.025 (ff_hot) | rearm | co-simulated | met |
 | ignored_in_reset | 1 | 1 | rearm | co-simulated | met |
-| dead_time | 850 ns or less | 793 (ss_cold) | deadtime | none | met |
+| dead_time | 850 ns or less | 803 (ss_cold) | deadtime | none | met |
 | false_triggers | 0 | 0 | ripple | co-simulated | met |
-| powerup_csa, _baseline, _pedestal | 5 mV or less | 0.10 (ss_cold) | powerup | co-simulated | met |
-| powerup_first_event | 2 mV or less | 0.16 (ff_hot) | powerup | co-simulated | met |
-| disc_hysteresis | 10 mV or more in every sample | 11.75 (ss_cold) | disc_mismatch | none | met |
-| disc_offset | ±20 mV, 3σ | 18.6 (ff_hot, mean + 3σ) | disc_mismatch | none | met |
-| disc_release | −20 mV or more, 3σ | −13.6 (ss_cold, mean − 3σ) | disc_mismatch | none | met |
-| pedestal_mismatch | 200 to 300 mV, 3σ | 219.3 to 285.0 (ss_cold, ff_hot) | pedestal_mismatch | none | met |
-| gates_gain, gates_pedestal | as gain_typical, pedestal, at tt | 40.38 mV/p.e., 250.1 mV (tt) | channel_gates | transistors | met |
-| gates_hold_edge_delay, gates_valid_delay | as the channel rows, at tt | 303.0 ns, 200.21 ns (tt) | channel_gates | transistors | met |
-| gates_peak_error_1pe | 2 mV or less at tt | 1.13 (tt) | channel_gates | transistors | met |
+| powerup_csa, _baseline, _pedestal | 5 mV or less | 0.80 (ss_cold) | powerup | co-simulated | met |
+| powerup_first_event | 2 mV or less | 0.015 (ss_cold) | powerup | co-simulated | met |
+| disc_hysteresis | 10 mV or more in every sample | 12.25 (ss_cold) | disc_mismatch | none | met |
+| disc_offset | ±20 mV, 3σ | 16.6 (ff_hot, mean + 3σ) | disc_mismatch | none | met |
+| disc_release | −20 mV or more, 3σ | −13.4 (ss_cold, mean − 3σ) | disc_mismatch | none | met |
+| pedestal_mismatch | 200 to 300 mV, 3σ | 213.6 to 289.3 (ss_cold, ff_hot) | pedestal_mismatch | none | met |
+| gates_gain, gates_pedestal | as gain_typical, pedestal, at tt | 40.42 mV/p.e., 250.4 mV (tt) | channel_gates | transistors | met |
+| gates_hold_edge_delay, gates_valid_delay | as the channel rows, at tt | 307.4 ns, 200.21 ns (tt) | channel_gates | transistors | met |
+| gates_peak_error_1pe | 2 mV or less at tt | 0.97 (tt) | channel_gates | transistors | met |
 | gates_hold_length, gates_reset_length | as the channel rows, at tt | 2500.24 ns, 159.76 ns (tt) | power | transistors | met |
-| model_agreement, sequencer rows, dark_spectrum_gain | | not built yet | | | open |
+| model_agreement | 15 mV or less | 6.91 (ff_hot) | model | co-simulated, against the model | met |
+| sequencer_bench | 0 failures | 0 of 365 checks | seq_bench | RTL in the model, Icarus | met |
+| sequencer_reset | 0 unknown samples | 0 of 5350 samples | seq_bench | RTL in the model, Icarus | met |
+| sequencer_route | 0 violations | 0 | seq_flow | routed | met |
+| sequencer_setup_slow, _hold_slow | 0 ns or more | 3.10, 1.03 ns | seq_flow | routed | met |
+| sequencer_setup_fast, _hold_fast | 0 ns or more | 6.30, 0.26 ns | seq_flow | routed | met |
+| sequencer_area | reported, stretch | 1618 µm² of cells | seq_flow | routed | printed |
+| dark_spectrum_gain | 2% or less, stretch | 1.28 (tt) | spectrum | model, Verilator | met |
 
 The configuration of the drawn peak detector, `signoff run
 signoff/peakdet.toml`, passes DRC, LVS and extraction, its droop_drawn
 row (0.0023 mV at worst, tt) and its stability_drawn row (48.7° at worst, tt), and its
 planted layout fault is caught by LVS. Its verdict is SIGNOFF PASS. The
-channel's verdict is SIGNOFF OPEN: the real-number model, the sequencer's
-bench and flow and the dark-count spectrum are not built yet and stand in
-signoff/pending with their rows.
+channel's verdict is also SIGNOFF PASS: every row is met at every corner
+it is judged at, and signoff/pending holds only the CI run time.
 
 The planted faults are caught: the output buffer's Miller capacitor
 returned to vss (tests/faults/outbuf_miller_to_ground.patch) by the
-stability_buffer row, and the detector's load resistor wired to the
-wrong lane (tests/faults/peakdet_resistor_end_on_nr.patch) by LVS.
+stability_buffer row, the gate of one low-range unit's switch tied to
+vss (tests/faults/csa_range_unit_gate_on_vss.patch), which moves the
+model's low-range gain, by the range_ratio row, the sequencer's window
+count loaded one short (tests/faults/sequencer_window_count.patch) by
+seq_bench, and the detector's load resistor wired to the wrong lane
+(tests/faults/peakdet_resistor_end_on_nr.patch) by LVS.
 
 ## 5. Run time
 
-The final `.ci/run` in a clean clone took 46 minutes of wall time on 8
-cores and 180 CPU-minutes in all, with the three 100 µs power-up runs
-sharing the machine for its first 25 minutes. The two benches that run the
-sequencer as transistors take about 52 CPU-minutes of it (power
-alone about 34, on one core for most of the run), so the
-specification's 30-minute aim and the 120 CPU-minute budget are both
-missed, and the item ci-time stands in signoff/pending. On a 2-core
-machine the run is expected to take about 95 minutes, inside
-CI's 120 minutes.
+The final `.ci/run` in a clean clone took 54 minutes of wall time on 8
+cores and 203 CPU-minutes in all (12,007 s user and 191 s system), with
+the three 100 µs power-up runs of `make powerup-slow` sharing the
+machine for its first 45 minutes. The power bench alone runs about 34
+minutes on one core, and the two benches that run the sequencer as
+transistors take about 52 CPU-minutes. The model bench adds about 5
+CPU-minutes at each corner, the spectrum bench 4 and the stock flow 5.
+The specification's 30-minute aim and the 120 CPU-minute budget are
+both missed, and the item ci-time stands in signoff/pending with the
+three attempts made to cut the time. On a 2-core machine the run is
+expected to take about 105 minutes, inside CI's 120 minutes.
 
 ## 6. Documents
 
@@ -147,6 +165,6 @@ is doc/design_review.rst, each design failure met so far is in
 doc/design_notes.rst, and the crossings of the ranges are tabled in
 doc/crossings.rst, which `make crossings` writes. The figures in
 doc/figures are written by scripts/plot_datasheet.py (Python with
-matplotlib) from the channel and inl_high runs at tt, and by
-scripts/plot_layout.py (KLayout's Python module) from the drawn peak
-detector.
+matplotlib) from the channel, inl_high, inl_low, model and spectrum
+runs at tt of the final sign-off run, and by scripts/plot_layout.py
+(KLayout's Python module) from the drawn peak detector.
