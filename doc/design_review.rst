@@ -181,9 +181,11 @@ sequencer's gate netlist in Icarus with kit cells on its ports.
      - high
      - Whole-channel benches co-simulate the logic in Icarus, one
        transient of events each.
-     - README records the run: 46 minutes on 8 cores and 180 CPU-minutes.
-       The two benches of the gates as transistors take 52 CPU-minutes of it, so
-       the 30-minute and 120 CPU-minute aims are missed (pending ci-time).
+     - README records the final run: 54 minutes on 8 cores and 203
+       CPU-minutes, with three 100 µs power-up runs sharing the machine.
+       The two benches of the gates as transistors take 52 CPU-minutes of
+       it, so the 30-minute and 120 CPU-minute aims are missed (pending
+       ci-time, with three attempts).
    * - S3
      - After 12.5 p.e. trig stayed high 886 ns at tt and 962 ns at
        ss_cold, so 1 p.e. 900 ns later opened no window.
