@@ -156,9 +156,10 @@ module shipeak (
     end
 
     // ------------------------------------------------------------ preamplifier and shaper
-    // One step every STEP, sampled half a step after the SiPM current is
-    // updated, so the two processes never race. The white noise drives the
-    // same two poles, scaled to the rms of the .noise run.
+    // One step every STEP, half a step off the whole nanoseconds, so the
+    // input is never read in the time step in which a testbench on whole
+    // or quarter steps writes it. The white noise drives the same two
+    // poles, scaled to the rms of the .noise run.
     real stage_1 = 0.0;
     real stage_2 = 0.0;
     real shaper;
