@@ -48,9 +48,20 @@ module model_dark;
 
     always #5.0 clk = ~clk;
 
+    // ------------------------------------------------------------ random numbers
+    // xorshift64, seeded apart from the model's own noise generator
+    logic [63:0] random_state;
+
+    function automatic real uniform();
+        random_state ^= random_state << 13;
+        random_state ^= random_state >> 7;
+        random_state ^= random_state << 17;
+        return (real'(random_state >> 11) + 0.5) / 9007199254740992.0;
+    endfunction
+
     // ------------------------------------------------------------ set-up
-    // The threshold is set vth_over above the baseline once the model's
-    // noise has settled, as the chip's threshold scan does.
+    // The threshold is set vth_over above the model's baseline after the
+    // reset, where the chip's threshold scan would put it.
     initial begin
         dark_rate = setting("dark_rate_khz") * 1e-6;
         crosstalk = setting("crosstalk");
@@ -66,17 +77,6 @@ module model_dark;
         #20.0 rst_n = 1'b1;
         #500.0 vth = dut.baseline + vth_over;
     end
-
-    // ------------------------------------------------------------ random numbers
-    // xorshift64, seeded apart from the model's own noise generator
-    logic [63:0] random_state;
-
-    function automatic real uniform();
-        random_state ^= random_state << 13;
-        random_state ^= random_state >> 7;
-        random_state ^= random_state << 17;
-        return (real'(random_state >> 11) + 0.5) / 9007199254740992.0;
-    endfunction
 
     // ------------------------------------------------------------ dark counts
     // Poisson arrivals at the dark rate. Each avalanche fires a further
