@@ -474,3 +474,12 @@ the slow pulse was still falling through HOLD and pulled the hold node
 through the open window switch. The detector run now takes the shaper's
 own pulses from the bias block, preamplifier and shaper, and gives 14 to
 37 µV/µs at tt, in line with the droop row.
+
+5.7 Dark-count testbench refused by Icarus
+------------------------------------------
+
+The dark-count testbench seeded its generator in the set-up block above
+the generator's declaration. Verilator, which runs the record, accepted
+that, but Icarus stopped with a declaration after use. The generator now
+comes first. A 200-event run gave the same held values from the
+Verilator builds before and after the move and from Icarus.
