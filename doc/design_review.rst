@@ -181,8 +181,8 @@ sequencer's gate netlist in Icarus with kit cells on its ports.
      - high
      - Whole-channel benches co-simulate the logic in Icarus, one
        transient of events each.
-     - README records the final run: 54 minutes on 8 cores and 203
-       CPU-minutes, with three 100 µs power-up runs sharing the machine.
+     - README records the final run: 52 minutes on 8 cores and 221
+       CPU-minutes.
        The two benches of the gates as transistors take 52 CPU-minutes of
        it, so the 30-minute and 120 CPU-minute aims are missed (pending
        ci-time, with three attempts).

@@ -146,17 +146,16 @@ seq_bench, and the detector's load resistor wired to the wrong lane
 
 ## 5. Run time
 
-The final `.ci/run` in a clean clone took 54 minutes of wall time on 8
-cores and 203 CPU-minutes in all (12,007 s user and 191 s system), with
-the three 100 µs power-up runs of `make powerup-slow` sharing the
-machine for its first 45 minutes. The power bench alone runs about 34
+The final `.ci/run` in a clean clone took 52 minutes of wall time on 8
+cores and 221 CPU-minutes in all (13,084 s user and 185 s system), with
+nothing else running on the machine. The power bench alone runs about 34
 minutes on one core, and the two benches that run the sequencer as
 transistors take about 52 CPU-minutes. The model bench adds about 5
 CPU-minutes at each corner, the spectrum bench 4 and the stock flow 5.
 The specification's 30-minute aim and the 120 CPU-minute budget are
 both missed, and the item ci-time stands in signoff/pending with the
 three attempts made to cut the time. On a 2-core machine the run is
-expected to take about 105 minutes, inside CI's 120 minutes.
+expected to take about 110 minutes, just inside CI's 120 minutes.
 
 ## 6. Documents
 
