@@ -322,15 +322,22 @@ proc compare {root parameters seed} {
     return [model_held $text [llength $channel_charges]]
 }
 
-proc main {} {
+# Run folder, seed check and printed parameters of a bench that runs the
+# model.
+proc start_model_bench {} {
     require_environment
     set ::run_dir $::env(SIGNOFF_DIR)
-    set root [pwd]
     if {![info exists ::env(SIGNOFF_SEED)]} {
         error "SIGNOFF_SEED is not set"
     }
     set parameters [block_parameters]
     print_parameters $parameters
+    return $parameters
+}
+
+proc main {} {
+    set parameters [start_model_bench]
+    set root [pwd]
     set model [compare $root $parameters $::env(SIGNOFF_SEED)]
     set channel [run_channel $root]
     foreach charge $::channel_charges a $model b $channel {

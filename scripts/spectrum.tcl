@@ -35,14 +35,8 @@ proc model_gain {parameters} {
 
 proc main {} {
     global dark_rate_khz crosstalk dark_code dark_events
-    require_environment
-    set ::run_dir $::env(SIGNOFF_DIR)
+    set parameters [start_model_bench]
     set root [pwd]
-    if {![info exists ::env(SIGNOFF_SEED)]} {
-        error "SIGNOFF_SEED is not set"
-    }
-    set parameters [block_parameters]
-    print_parameters $parameters
     set gain [model_gain $parameters]
 
     set binary [build_dark $root]
