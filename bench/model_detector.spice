@@ -33,11 +33,11 @@ Vth     vth    0      0.27
 
 * ---------------------------------------------------------------- front end and detector
 Xbias   vdd 0 ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf vdd bias
-Xcsa    vdd 0 in co vcm range ib_csa vdd csa
-Xsh     vdd 0 co sh vsh ib_shaper shaper
+Xcsa    vdd 0 in co co vcm range ib_csa vdd csa
+Xsh     vdd 0 co sh sh vsh ib_shaper shaper
 Xdisc   vdd 0 sh vth trig ib_disc disc
 Xdut    vdd 0 sh hold hold charge arm clear ib_peakdet peakdet
-Xbuf    vdd 0 hold out ib_outbuf outbuf
+Xbuf    vdd 0 hold out out ib_outbuf outbuf
 Cadc    out    0      2p
 Cw_sh   sh     0      30f
 

@@ -29,11 +29,11 @@ Vclear  clear  0      0
 
 * ---------------------------------------------------------------- front end and loads
 Xbias   vdd 0 ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf vdd bias
-Xcsa    vdd 0 in co vcm range ib_csa vdd csa
-Xsh     vdd 0 co so vsh ib_shaper shaper
+Xcsa    vdd 0 in co co vcm range ib_csa vdd csa
+Xsh     vdd 0 co so so vsh ib_shaper shaper
 Xdisc   vdd 0 so vth trig ib_disc disc
 Xpkd    vdd 0 so hold hold charge arm clear ib_peakdet peakdet
-Xbuf    vdd 0 hold bo ib_outbuf outbuf
+Xbuf    vdd 0 hold bo bo ib_outbuf outbuf
 Cadc    bo     0      2p
 Cw_sh   so     0      30f
 

@@ -52,7 +52,7 @@ Xdrv_clear  clear_s  0 0 vdd vdd clear  sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- detector, buffer and ADC load
 Xdut     vdd 0 sh hold hold charge arm clear ib_peakdet peakdet
-Xbuf     vdd 0 hold out ib_outbuf outbuf
+Xbuf     vdd 0 hold out out ib_outbuf outbuf
 Cadc     out      0        2p
 
 .control

@@ -23,7 +23,7 @@ Xpds    vdd 0 ins holds fbs hi hi 0 ibs peakdet
 Vlps    fbs   holds 0
 Iinjs   0     holds dc 0 ac 0
 Ibbs    vdd   ibbs  10u
-Xbs     vdd 0 holds outs ibbs outbuf
+Xbs     vdd 0 holds outs outs ibbs outbuf
 Cadcs   outs  0     2p
 
 * ---------------------------------------------------------------- tracking
@@ -37,7 +37,7 @@ Vlpt    fbt   holdt 0
 Itrk    holdt 0     30u
 Iinjt   0     holdt dc 0 ac 0
 Ibbt    vdd   ibbt  10u
-Xbt     vdd 0 holdt outt ibbt outbuf
+Xbt     vdd 0 holdt outt outt ibbt outbuf
 Cadct   outt  0     2p
 
 .control

@@ -24,10 +24,10 @@ Xdet     in       0        sipm
 
 * ---------------------------------------------------------------- channel without the sequencer
 Xbias    vdd 0 ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf vdd bias
-Xcsa     vdd 0 in csa_out vcm range ib_csa vdd csa
-Xshaper  vdd 0 csa_out sh vsh ib_shaper                                       shaper
+Xcsa     vdd 0 in csa_out csa_out vcm range ib_csa vdd                  csa
+Xshaper  vdd 0 csa_out sh sh vsh ib_shaper                                    shaper
 Xpd      vdd 0 sh hold hold charge arm clear ib_peakdet                       peakdet
-Xbuf     vdd 0 hold out ib_outbuf                                             outbuf
+Xbuf     vdd 0 hold out out ib_outbuf                                         outbuf
 Xdisc    vdd 0 sh vth trig ib_disc                                            disc
 Xtrig    trig 0 0 vdd vdd trig_buf  sky130_fd_sc_hd__clkbuf_8
 

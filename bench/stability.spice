@@ -20,25 +20,27 @@ Vclear  clear  0      0
 
 * ---------------------------------------------------------------- channel front end
 Xbias   vdd 0 ibias vref vcm vsh ib_csa ib_shaper ib_disc ib_peakdet ib_outbuf vdd bias
-Xcsa    vdd 0 in co vcm range ib_csa vdd csa
-Xsh     vdd 0 co so vsh ib_shaper shaper
+Xcsa    vdd 0 in coa co vcm range ib_csa vdd csa
+Xsh     vdd 0 co soa so vsh ib_shaper shaper
 Xdisc   vdd 0 so vth trig ib_disc disc
 Xpkd    vdd 0 so hold hold charge arm clear ib_peakdet peakdet
-Xbuf    vdd 0 hold bo ib_outbuf outbuf
+Xbuf    vdd 0 hold bo bo ib_outbuf outbuf
 Cadc    bo     0      2p
 Xdet    in 0 sipm
 
-* ---------------------------------------------------------------- current injection
-* Each loop is broken at the zero-volt Vloop in series with its amplifier
-* output. Tian's method pairs a voltage run on Vloop with a current run
-* into the load side of the same node.
+* ---------------------------------------------------------------- loop breaks
+* Each amplifier's output port is joined to its feedback port through a
+* zero-volt source. Tian's method pairs a voltage run on that source with
+* a current run into the load side of the same node.
+Vlcsa   coa    co     0
+Vlsh    soa    so     0
 Iicsa   0      co     dc 0 ac 0
 Iish    0      so     dc 0 ac 0
 
 * ================================================================ detector and buffer loops
 * Each loop is broken at a 0 V source between the fed-back node (hold, out)
 * and the inverting input gate. The detector's source sits outside the cell,
-* between its hold and fb ports, and the buffer's is its internal Vloop.
+* between its hold and fb ports, and the buffer's sits between its fb and out ports.
 * Run 1 drives the source with 1 V, run 2 injects 1 A into the fed-back
 * node, and
 *   T = (1 - v(gate, run 1) - i(hold to gate, run 2)) / (v(gate, run 1) + i(hold to gate, run 2))
@@ -65,7 +67,8 @@ Iinjt  0     holdt dc 0 ac 0
 * ---------------------------------------------------------------- outbuf, 2 pF
 Vinb   inb   0     0.5
 Ibb    vdd   ibb   10u
-Xob    vdd 0 inb outb ibb outbuf
+Xob    vdd 0 inb outb fbb ibb outbuf
+Vlb    fbb   outb  0
 Cload  outb  0     2p
 Iinjb  0     outb  dc 0 ac 0
 
@@ -74,24 +77,24 @@ set noaskquit
 * voltage injection
 alter @vlps[acmag] = 1
 alter @vlpt[acmag] = 1
-alter @v.xob.vloop[acmag]  = 1
+alter @vlb[acmag]  = 1
 ac dec 40 1k 10g
 let vs1 = v(fbs)
 let vt1 = v(fbt)
-let vb1 = v(xob.fb)
+let vb1 = v(fbb)
 let keep_freq = frequency
 
 * current injection
 alter @vlps[acmag] = 0
 alter @vlpt[acmag] = 0
-alter @v.xob.vloop[acmag]  = 0
+alter @vlb[acmag]  = 0
 alter @iinjs[acmag] = 1
 alter @iinjt[acmag] = 1
 alter @iinjb[acmag] = 1
 ac dec 40 1k 10g
 let is2 = -vlps#branch
 let it2 = -vlpt#branch
-let ib2 = -v.xob.vloop#branch
+let ib2 = -vlb#branch
 
 * loop gains
 let ts = (1 - ac1.vs1 - is2) / (ac1.vs1 + is2)
@@ -135,15 +138,15 @@ foreach r 0 1
     reset
   end
   op
-  alter @v.xcsa.vloop[acmag] = 1
+  alter @vlcsa[acmag] = 1
   alter @iicsa[acmag] = 0
   ac dec 40 1k 1g
-  let tv = -v(xcsa.oo)/v(co)
+  let tv = -v(coa)/v(co)
   set vplot = $curplot
-  alter @v.xcsa.vloop[acmag] = 0
+  alter @vlcsa[acmag] = 0
   alter @iicsa[acmag] = 1
   ac dec 40 1k 1g
-  let iv = i(v.xcsa.vloop)
+  let iv = i(vlcsa)
   let ti = -iv/(1 + iv)
   let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
   let tdb = db(t)
@@ -157,22 +160,22 @@ foreach r 0 1
     let pm_csa_low_deg = pm
     echo "pm_csa_low_deg = $&pm"
   end
-  alter @v.xcsa.vloop[acmag] = 0
+  alter @vlcsa[acmag] = 0
 end
 
 * shaper, high range
 alterparam rng=0
 reset
 op
-alter @v.xsh.vloop[acmag] = 1
+alter @vlsh[acmag] = 1
 alter @iish[acmag] = 0
 ac dec 40 1k 1g
-let tv = -v(xsh.oo)/v(so)
+let tv = -v(soa)/v(so)
 set vplot = $curplot
-alter @v.xsh.vloop[acmag] = 0
+alter @vlsh[acmag] = 0
 alter @iish[acmag] = 1
 ac dec 40 1k 1g
-let iv = i(v.xsh.vloop)
+let iv = i(vlsh)
 let ti = -iv/(1 + iv)
 let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
 let tdb = db(t)

@@ -3,7 +3,7 @@
 * csa.spice   charge-sensitive preamplifier, two ranges
 * ------------------------------------------------------------------------
 
-.subckt csa vdd vss in out vcm range ib rst_n
+.subckt csa vdd vss in out fb vcm range ib rst_n
 
 * ---------------------------------------------------------------- bias
 XMnref  ib    ib    vss   vss   sky130_fd_pr__nfet_01v8     w=16   l=4    ad=4.64  as=4.64  pd=32.58  ps=32.58
@@ -57,22 +57,18 @@ XCcm12   vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
 * of 0.27 to 0.30 V, so the output can still fall to 0.35 V.
 XMsink1 fold1 ib    vss   vss   sky130_fd_pr__nfet_01v8     w=1760 l=4    nf=40 ad=510.4 as=510.4 pd=3543.2 ps=3543.2
 XMsink2 fold2 ib    vss   vss   sky130_fd_pr__nfet_01v8     w=1760 l=4    nf=40 ad=510.4 as=510.4 pd=3543.2 ps=3543.2
-XMnc1   oo    nnc   fold1 vss   sky130_fd_pr__nfet_01v8     w=120  l=1.5  nf=6  ad=34.8  as=34.8  pd=243.5  ps=243.5
+XMnc1   out   nnc   fold1 vss   sky130_fd_pr__nfet_01v8     w=120  l=1.5  nf=6  ad=34.8  as=34.8  pd=243.5  ps=243.5
 XMnc2   mir   nnc   fold2 vss   sky130_fd_pr__nfet_01v8     w=120  l=1.5  nf=6  ad=34.8  as=34.8  pd=243.5  ps=243.5
-XMpc1   oo    npc   top1  vdd   sky130_fd_pr__pfet_01v8     w=40   l=0.5  nf=2  ad=11.6  as=11.6  pd=81.2   ps=81.2
+XMpc1   out   npc   top1  vdd   sky130_fd_pr__pfet_01v8     w=40   l=0.5  nf=2  ad=11.6  as=11.6  pd=81.2   ps=81.2
 XMpc2   mir   npc   top2  vdd   sky130_fd_pr__pfet_01v8     w=40   l=0.5  nf=2  ad=11.6  as=11.6  pd=81.2   ps=81.2
 XMtop1  top1  mir   vdd   vdd   sky130_fd_pr__pfet_01v8     w=160  l=0.5  nf=8  ad=46.4  as=46.4  pd=324.6  ps=324.6
 XMtop2  top2  mir   vdd   vdd   sky130_fd_pr__pfet_01v8     w=160  l=0.5  nf=8  ad=46.4  as=46.4  pd=324.6  ps=324.6
 
-* Zero-volt probe between the amplifier and the output net, where the
-* stability bench breaks the loop.
-Vloop   oo    out   0
-
 * ---------------------------------------------------------------- feedback, high range
-XCf0a   in    out               sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
-XCf0b   in    out               sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
-XCf0c   in    out               sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
-XRf0    in    out   vss         sky130_fd_pr__res_high_po   w=1    l=383
+XCf0a   in    fb               sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XCf0b   in    fb               sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XCf0c   in    fb               sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
+XRf0    in    fb   vss         sky130_fd_pr__res_high_po   w=1    l=383
 
 * ---------------------------------------------------------------- range units
 * Each unit keeps its input plate on the virtual ground and is switched at
@@ -81,43 +77,43 @@ XCf1a   in    x1                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XCf1b   in    x1                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XCf1c   in    x1                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XRf1    in    x1    vss         sky130_fd_pr__res_high_po   w=1    l=383
-XMs1    x1    gsw   out   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
+XMs1    x1    gsw   fb   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 XCf2a   in    x2                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XCf2b   in    x2                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XCf2c   in    x2                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XRf2    in    x2    vss         sky130_fd_pr__res_high_po   w=1    l=383
-XMs2    x2    gsw   out   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
+XMs2    x2    gsw   fb   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 XCf3a   in    x3                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XCf3b   in    x3                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XCf3c   in    x3                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XRf3    in    x3    vss         sky130_fd_pr__res_high_po   w=1    l=383
-XMs3    x3    gsw   out   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
+XMs3    x3    gsw   fb   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 XCf4a   in    x4                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XCf4b   in    x4                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XCf4c   in    x4                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XRf4    in    x4    vss         sky130_fd_pr__res_high_po   w=1    l=383
-XMs4    x4    gsw   out   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
+XMs4    x4    gsw   fb   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 XCf5a   in    x5                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XCf5b   in    x5                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XCf5c   in    x5                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XRf5    in    x5    vss         sky130_fd_pr__res_high_po   w=1    l=383
-XMs5    x5    gsw   out   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
+XMs5    x5    gsw   fb   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 XCf6a   in    x6                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XCf6b   in    x6                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XCf6c   in    x6                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XRf6    in    x6    vss         sky130_fd_pr__res_high_po   w=1    l=383
-XMs6    x6    gsw   out   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
+XMs6    x6    gsw   fb   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 XCf7a   in    x7                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XCf7b   in    x7                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XCf7c   in    x7                sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7
 XRf7    in    x7    vss         sky130_fd_pr__res_high_po   w=1    l=383
-XMs7    x7    gsw   out   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
+XMs7    x7    gsw   fb   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.15 ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 * ---------------------------------------------------------------- range logic
 XMri_p  rangeb range vdd  vdd   sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
@@ -140,8 +136,8 @@ XMst_p  start start_rc vdd vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2
 XMst_n  start start_rc vss vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
 XMsb_p  startb start vdd  vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26   ps=2.26
 XMsb_n  startb start vss  vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
-XMrst_n in    start  out  vss   sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XMrst_p in    startb out  vdd   sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMrst_n in    start  fb  vss   sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMrst_p in    startb fb  vdd   sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58
 * Half-size dummies on the input, driven by the opposite phase, take back
 * the channel and overlap charge that each device leaves there as it opens.
 XMdum_n in    startb in   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58

@@ -3,7 +3,7 @@
 * outbuf.spice   unity-gain Miller buffer for the ADC sample capacitor
 * ------------------------------------------------------------------------
 
-.subckt outbuf vdd vss in out ib
+.subckt outbuf vdd vss in out fb ib
 
 * ---------------------------------------------------------------- bias
 * ib diode and a 10 uA copy into the PMOS diode
@@ -23,9 +23,6 @@ XMp2   nd    fb    tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=16   l=0.5  ad=4.64
 * lvt mirror for a low first-stage level
 XMn1   nd    nd    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58
 XMn2   n1    nd    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=12   l=0.5  ad=3.48  as=3.48  pd=24.58 ps=24.58
-
-* Loop break for the stability testbench, 0 V in normal use.
-Vloop  fb    out   0
 
 * ---------------------------------------------------------------- output stage
 * XMcs has ten times the mirror width at 200 uA, for no systematic offset.

@@ -3,7 +3,7 @@
 * shaper.spice   inverting shaper, preamplifier and SiPM tails cancelled
 * ------------------------------------------------------------------------
 
-.subckt shaper vdd vss in out vsh ib
+.subckt shaper vdd vss in out fb vsh ib
 
 * ---------------------------------------------------------------- bias
 XMnref  ib    ib    vss   vss   sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58
@@ -22,14 +22,10 @@ XM4     n2    n1    vss   vss   sky130_fd_pr__nfet_01v8     w=7.5  l=1    ad=2.1
 
 * ---------------------------------------------------------------- output stage
 * Wide sink for a Vdsat near 0.14 V, so the output still reaches 0.2 V.
-XM5     oo    n2    vss   vss   sky130_fd_pr__nfet_01v8     w=90   l=1    nf=6  ad=26.1  as=26.1  pd=183.5  ps=183.5
-XM6     oo    pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=48   l=1    nf=4  ad=13.9  as=13.9  pd=98.3   ps=98.3
+XM5     out   n2    vss   vss   sky130_fd_pr__nfet_01v8     w=90   l=1    nf=6  ad=26.1  as=26.1  pd=183.5  ps=183.5
+XM6     out   pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=48   l=1    nf=4  ad=13.9  as=13.9  pd=98.3   ps=98.3
 XCc     n2    cz                sky130_fd_pr__cap_mim_m3_1  w=16   l=16
-XRz     cz    oo    vss         sky130_fd_pr__res_high_po   w=1    l=6
-
-* Zero-volt probe between the amplifier and the output net, where the
-* stability bench breaks the loop.
-Vloop   oo    out   0
+XRz     cz    out   vss         sky130_fd_pr__res_high_po   w=1    l=6
 
 * ---------------------------------------------------------------- input network
 * Rpz Cd equals the preamplifier's Rf Cf (500 ns), which cancels its tail.
@@ -47,15 +43,15 @@ XRpz    nd    sum   vss         sky130_fd_pr__res_high_po   w=0.35 l=1004
 * zero also lifts the preamplifier's white noise. (Ra + Rb) / (Rs + Rpz)
 * stays at 0.64, the DC gain that sets the 0.25 V baseline from vsh.
 * Ra, Rb 355 kOhm, Ca, Cb 309 fF, Csh 371 fF at tt
-XRa     sum   fb    vss         sky130_fd_pr__res_high_po   w=0.35 l=355.5
-XCa     sum   fb                sky130_fd_pr__cap_mim_m3_1  w=12.29 l=12.29
-XRb     fb    out   vss         sky130_fd_pr__res_high_po   w=0.35 l=355.5
-XCb     fb    out               sky130_fd_pr__cap_mim_m3_1  w=12.29 l=12.29
-XCsh    fb    vss               sky130_fd_pr__cap_mim_m3_1  w=13.47 l=13.47
+XRa     sum   mid   vss         sky130_fd_pr__res_high_po   w=0.35 l=355.5
+XCa     sum   mid               sky130_fd_pr__cap_mim_m3_1  w=12.29 l=12.29
+XRb     mid   fb    vss         sky130_fd_pr__res_high_po   w=0.35 l=355.5
+XCb     mid   fb                sky130_fd_pr__cap_mim_m3_1  w=12.29 l=12.29
+XCsh    mid   vss               sky130_fd_pr__cap_mim_m3_1  w=13.47 l=13.47
 
 * ---------------------------------------------------------------- wiring
 Cwsum   sum   vss   5f
-Cwfb    fb    vss   5f
+Cwmid   mid   vss   5f
 Cwout   out   vss   20f
 
 .ends shaper
