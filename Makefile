@@ -59,8 +59,9 @@ bench: sequencer layout
 	signoff sim signoff/shipeak.toml $(BENCH) --corner $(CORNER)
 
 # ---------------------------------------------------------------- crossings
-# Each block's shortest bench once at the crossings of the ranges, outside
-# CI. A failed run is logged and tabled like the others.
+# Each block's shortest bench and the channel bench once at the crossings
+# of the ranges, outside CI. A failed run is logged and tabled like the
+# others.
 CROSSINGS := crossings/crossings.toml
 
 .PHONY: crossings

@@ -56,7 +56,7 @@ logic run.
 | `make bench BENCH=droop CORNER=ff_hot` | one bench at one corner |
 | `make layout` | draws the peak detector into build/layout/peakdet.gds |
 | `make test` | the project's own tests, then `signoff run` on every configuration in signoff/, then signoff/pending |
-| `make crossings` | each block's shortest bench at the crossings of the ranges, writing doc/crossings.rst (outside CI) |
+| `make crossings` | each block's shortest bench and the channel bench at the crossings of the ranges, writing doc/crossings.rst (outside CI) |
 | `make powerup-slow` | the power-up bench with a 100 µs supply ramp at every corner (outside CI) |
 | `.ci/run` | continuous integration, which installs what is missing, calls `make test` and prints its wall and CPU time |
 
