@@ -59,7 +59,7 @@ Xdet    in 0 sipm
 Xp      in 0 sipm_pulse npe={npe} t0=30n
 
 .control
-* Results cross runs as variables, because each run's plot is destroyed.
+* Results are kept in variables across runs, because each run's plot is destroyed.
 set least = 1000
 set least_csa = 1000
 set least_shaper = 1000
