@@ -23,9 +23,9 @@ set devices = ( xcsa xm1     pfet_01v8_lvt
 +               xcsa xmtop2  pfet_01v8
 +               xsh  xm1     pfet_01v8_lvt
 +               xsh  xm2     pfet_01v8_lvt
-+               xsh  xm3     nfet_01v8
-+               xsh  xm4     nfet_01v8
-+               xsh  xm5     nfet_01v8
++               xsh  xm3     nfet_01v8_lvt
++               xsh  xm4     nfet_01v8_lvt
++               xsh  xm5     nfet_01v8_lvt
 +               xsh  xm6     pfet_01v8 )
 .endc
 

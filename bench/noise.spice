@@ -1,15 +1,16 @@
 * shipeak noise bench
 * ------------------------------------------------------------------------
-* noise.spice   1 p.e. peak over rms noise, shaper and out
+* noise.spice   1 p.e. peak over rms noise, contributors, peaking time
 * ------------------------------------------------------------------------
 .include spice/sipm.spice
+.param  rng=0  npe=1  qimp=0
 
 * ---------------------------------------------------------------- supplies and references
 Vdd     vdd    0      {vdd}
 Vref    vrefs  0      dc 1.2 ac 1
 Rref    vrefs  vref   1k
 Ibias   ibias  0      10u
-Vrange  range  0      0
+Vrange  range  0      {rng*vdd}
 Vth     vth    0      0.27
 
 * peak detector armed: charge path closed, weak sink on
@@ -27,8 +28,10 @@ Xbuf    vdd 0 hold bo bo ib_outbuf outbuf
 Cadc    bo     0      2p
 
 * ---------------------------------------------------------------- detector
+* A SiPM pulse of npe, and a charge qimp delivered in 0.5 ns at 50 ns
 Xdet    in 0 sipm
-Xp      in 0 sipm_pulse npe=1 t0=50n
+Xp      in 0 sipm_pulse npe={npe} t0=50n
+Iimp    0 in PULSE(0 {qimp/0.5n} 50n 0.1n 0.1n 0.4n 1)
 
 .control
 option itl1=500 itl6=200
@@ -37,17 +40,20 @@ let base = v(so)
 let vthr = base + 0.02
 alter vth dc = vthr
 
-* output noise, 1 kHz to 1 GHz
-noise v(so) vref dec 20 1k 1g
+* ---------------------------------------------------------------- noise at the shaper output
+* 1 kHz to 1 GHz, with each device's integrated share written for the
+* contributor list
+noise v(so) vref dec 20 1k 1g 1
 setplot noise2
 let noise_rms_uv = onoise_total*1e6
+print all > contributors.txt
 
-* noise at out, detector tracking
+* ---------------------------------------------------------------- noise at out, detector tracking
 noise v(bo) vref dec 20 1k 1g
 setplot noise4
 let noise_out_rms_uv = onoise_total*1e6
 
-* 1 p.e. response
+* ---------------------------------------------------------------- 1 p.e. response
 save so bo
 tran 0.2n 450n
 meas tran vbase avg v(so) from=20n to=48n
@@ -66,5 +72,24 @@ echo "snr_1pe = $&snr_1pe"
 echo "noise_out_rms_uv = $&noise_out_rms_uv"
 echo "peak_out_1pe_mv = $&peak_out_1pe_mv"
 echo "snr_out_1pe = $&snr_out_1pe"
+
+* ---------------------------------------------------------------- peaking time
+* From a charge impulse at the preamplifier input to the shaper output's
+* peak: 1 p.e. in the high range, 8 p.e. (the same output) in the low.
+foreach low 0 1
+  alterparam npe = 0
+  alterparam rng = $low
+  alterparam qimp = {160f*(1 + 7*$low)}
+  reset
+  save so
+  tran 0.1n 300n
+  meas tran peak_at max_at v(so) from=50n to=300n
+  let peaking = (peak_at - 50n)*1e9
+  if $low
+    echo "peaking_low_ns = $&peaking"
+  else
+    echo "peaking_ns = $&peaking"
+  end
+end
 .endc
 .end

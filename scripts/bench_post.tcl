@@ -244,6 +244,19 @@ proc post_power {} {
     figure reset_length_ns    [expr {1e9 * $reset_length}]
 }
 
+# The five largest contributors to the output noise power at the shaper
+# output, each a figure in percent and its device on a line of its own.
+proc post_noise {} {
+    set rank 0
+    foreach entry [measure::noise_contributors [file join $::run_dir contributors.txt] 5] {
+        lassign $entry device percent
+        incr rank
+        figure contributor_${rank}_pct $percent
+        puts "noise contributor $rank: $device"
+    }
+}
+
+
 # Times that a deck chose at run time, written as "name value" lines to
 # settings.txt in its run folder.
 proc setting {name} {
@@ -285,6 +298,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             ripple   { post_ripple {0 1 2 3} }
             power    { post_power }
             channel_gates { post_channel_gates }
+            noise    { post_noise }
             default  { error "unknown bench $bench" }
         }
     } message]} {

@@ -302,3 +302,51 @@ proc measure::pileup_error {train lone gain} {
     }
     return [expr {abs($train - $lone) / $gain}]
 }
+
+# Largest contributors to an integrated output noise, from ngspice's
+# per-device summary (noise with one point a summary, then print all).
+# Each device's total is the line onoise_total.m.X.msky130_... for a
+# transistor and the sum of its body and head lines for a resistor.
+# Returns name and percent of the output noise power, largest first.
+proc measure::noise_contributors {path count} {
+    if {![file exists $path]} {
+        error "noise summary $path is missing"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set total ""
+    set powers [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*onoise_total(\S*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "noise summary line '$line' holds no number"
+        }
+        if {$name eq ""} {
+            set total $value
+            continue
+        }
+        if {![regexp {^\.m\.(\S+?)\.msky130_[^.]+$} $name -> device]
+                && ![regexp {^_r\.(\S+)\.(?:rbody|rhead)$} $name -> device]} {
+            continue
+        }
+        set power [expr {$value * $value}]
+        if {[dict exists $powers $device]} {
+            set power [expr {$power + [dict get $powers $device]}]
+        }
+        dict set powers $device $power
+    }
+    if {$total eq "" || $total <= 0} {
+        error "noise summary $path has no total"
+    }
+    if {[dict size $powers] == 0} {
+        error "noise summary $path has no device totals"
+    }
+    set ranked {}
+    dict for {device power} $powers {
+        lappend ranked [list $device [expr {100.0 * $power / ($total * $total)}]]
+    }
+    return [lrange [lsort -real -decreasing -index 1 $ranked] 0 [expr {$count - 1}]]
+}

@@ -6,63 +6,77 @@
 .subckt csa vdd vss in out fb vcm range ib rst_n
 
 * ---------------------------------------------------------------- bias
-XMnref  ib    ib    vss   vss   sky130_fd_pr__nfet_01v8     w=16   l=4    ad=4.64  as=4.64  pd=32.58  ps=32.58
-XMntail ntail ib    vss   vss   sky130_fd_pr__nfet_01v8     w=32   l=4    ad=9.28  as=9.28  pd=64.58  ps=64.58
-XMpdt   ntail ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=10   l=1    ad=2.90  as=2.90  pd=20.58  ps=20.58
-XMnpc   npc   ib    vss   vss   sky130_fd_pr__nfet_01v8     w=16   l=4    ad=4.64  as=4.64  pd=32.58  ps=32.58
-XMpdc   npc   npc   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58   ps=2.58
-XMpnc   nnc   ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=5    l=1    ad=1.45  as=1.45  pd=10.58  ps=10.58
-XMndc   nnc   nnc   vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58   ps=2.58
-XMpgc   vgc   ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=5    l=1    ad=1.45  as=1.45  pd=10.58  ps=10.58
-XMngc   vgc   vgc   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=80   l=0.5  ad=23.2  as=23.2  pd=160.6  ps=160.6
+XMnref  ib    ib    vss   vss   sky130_fd_pr__nfet_01v8     w=16    l=4            ad=4.64   as=4.64   pd=32.58   ps=32.58  
+XMntail ntail ib    vss   vss   sky130_fd_pr__nfet_01v8     w=32    l=4            ad=9.28   as=9.28   pd=64.58   ps=64.58  
+XMpdt   ntail ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=10    l=1            ad=2.9    as=2.9    pd=20.58   ps=20.58  
+XMnpc   npc   ib    vss   vss   sky130_fd_pr__nfet_01v8     w=16    l=4            ad=4.64   as=4.64   pd=32.58   ps=32.58  
+XMpdc   npc   npc   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1     l=1            ad=0.29   as=0.29   pd=2.58    ps=2.58   
+XMpnc   nnc   ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=5     l=1            ad=1.45   as=1.45   pd=10.58   ps=10.58  
+XMndc   nnc   nnc   vss   vss   sky130_fd_pr__nfet_01v8     w=1     l=3            ad=0.29   as=0.29   pd=2.58    ps=2.58   
+XMpgc   vgc   ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=5     l=1            ad=1.45   as=1.45   pd=10.58   ps=10.58  
+XMngc   vgc   vgc   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=80    l=0.5          ad=23.2   as=23.2   pd=160.58  ps=160.58 
+
+* The tail's gate is filtered, because the 20 uA diode's noise, mirrored
+* 150 times, otherwise reaches the pair through its unequal gate loads.
+* While rst_n is low the filter is bypassed for start-up.
+XRtf    ntail ntf   vss         sky130_fd_pr__res_high_po   w=0.35 l=1000
+XCtf1   vdd   ntf               sky130_fd_pr__cap_mim_m3_1  w=50   l=50
+XMtfb   ntail start ntf   vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15         ad=0.29   as=0.29   pd=2.58    ps=2.58   
+
+* sink reference, degenerated like the sinks
+XMpsr   nsk   ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=20    l=1            ad=5.8    as=5.8    pd=40.58   ps=40.58  
+XMnsr   nsk   nsk   sr    vss   sky130_fd_pr__nfet_01v8     w=33    l=2            ad=9.57   as=9.57   pd=66.58   ps=66.58  
+XRsr    sr    vss   vss         sky130_fd_pr__res_high_po   w=1    l=13.0
 
 * bias decoupling, referred to the rail each gate belongs to
-XCtail  vdd   ntail             sky130_fd_pr__cap_mim_m3_1  w=10   l=10
 XCpc    vdd   npc               sky130_fd_pr__cap_mim_m3_1  w=10   l=10
 XCnc    nnc   vss               sky130_fd_pr__cap_mim_m3_1  w=10   l=10
-XCsink  ib    vss               sky130_fd_pr__cap_mim_m3_1  w=10   l=10
-XCgc    vgc   vss               sky130_fd_pr__cap_mim_m3_1  w=10   l=10
+XCsink  nsk   vss               sky130_fd_pr__cap_mim_m3_1  w=10   l=10
+XCgc    vgc   vss               sky130_fd_pr__cap_mim_m3_1  w=30   l=30
 
 * ---------------------------------------------------------------- input pair
-* 2.0 mA tail from 20 uA, pair near weak inversion for gm/Id
-XMtail  tail  ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=1000 l=1    nf=20 ad=290   as=290   pd=2001   ps=2001
-XM1     d1    in    tail  tail  sky130_fd_pr__pfet_01v8_lvt w=7000 l=0.35 nf=140 ad=2030  as=2030  pd=14081  ps=14081
-XM2     d2    vcm   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=7000 l=0.35 nf=140 ad=2030  as=2030  pd=14081  ps=14081
+* 3.0 mA tail, pair in moderate inversion for gm/Id
+XMtail  tail  ntf   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1500  l=1     nf=30  ad=435    as=435    pd=3017.4  ps=3017.4 
+XM1     d1    in    tail  tail  sky130_fd_pr__pfet_01v8_lvt w=14000 l=0.35  nf=280 ad=4060   as=4060   pd=28162.4 ps=28162.4
+XM2     d2    vcm   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=14000 l=0.35  nf=280 ad=4060   as=4060   pd=28162.4 ps=28162.4
 
 * The pair's own output resistance is only a few kOhm, so each drain is
 * cascoded. Both devices are lvt with the body on the source, so the pair
 * keeps a Vsd near vcm - vgc over the corners.
-XM1c    fold1 vgc   d1    d1    sky130_fd_pr__pfet_01v8_lvt w=2000 l=0.35 nf=40  ad=580   as=580   pd=4024   ps=4024
-XM2c    fold2 vgc   d2    d2    sky130_fd_pr__pfet_01v8_lvt w=2000 l=0.35 nf=40  ad=580   as=580   pd=4024   ps=4024
+XM1c    fold1 vgc   d1    d1    sky130_fd_pr__pfet_01v8_lvt w=3000  l=0.35  nf=60  ad=870    as=870    pd=6034.8  ps=6034.8 
+XM2c    fold2 vgc   d2    d2    sky130_fd_pr__pfet_01v8_lvt w=3000  l=0.35  nf=60  ad=870    as=870    pd=6034.8  ps=6034.8 
 
 * ---------------------------------------------------------------- vcm decoupling
-* The reference filter alone is comparable to the 20 pF gate of XM2, which
-* lets the vcm node move with the tail and nearly doubles the output noise.
-* Twelve local units hold vcm at the pair.
-XCcm1    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
-XCcm2    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
-XCcm3    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
-XCcm4    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
-XCcm5    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
-XCcm6    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
-XCcm7    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
-XCcm8    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
-XCcm9    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
-XCcm10   vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
-XCcm11   vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
-XCcm12   vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+* XM2's gate is comparable to the reference filter, so twelve local units
+* hold vcm at the pair, where the tail would otherwise move it.
+XCcm1     vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm2     vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm3     vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm4     vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm5     vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm6     vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm7     vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm8     vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm9     vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm10    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm11    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
+XCcm12    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
 
 * ---------------------------------------------------------------- folded cascode
-* Sinks of 1.1 mA each, long and wide for a Vdsat near 0.14 V at a Vds
-* of 0.27 to 0.30 V, so the output can still fall to 0.35 V.
-XMsink1 fold1 ib    vss   vss   sky130_fd_pr__nfet_01v8     w=1760 l=4    nf=40 ad=510.4 as=510.4 pd=3543.2 ps=3543.2
-XMsink2 fold2 ib    vss   vss   sky130_fd_pr__nfet_01v8     w=1760 l=4    nf=40 ad=510.4 as=510.4 pd=3543.2 ps=3543.2
-XMnc1   out   nnc   fold1 vss   sky130_fd_pr__nfet_01v8     w=120  l=1.5  nf=6  ad=34.8  as=34.8  pd=243.5  ps=243.5
-XMnc2   mir   nnc   fold2 vss   sky130_fd_pr__nfet_01v8     w=120  l=1.5  nf=6  ad=34.8  as=34.8  pd=243.5  ps=243.5
-XMpc1   out   npc   top1  vdd   sky130_fd_pr__pfet_01v8     w=40   l=0.5  nf=2  ad=11.6  as=11.6  pd=81.2   ps=81.2
-XMpc2   mir   npc   top2  vdd   sky130_fd_pr__pfet_01v8     w=40   l=0.5  nf=2  ad=11.6  as=11.6  pd=81.2   ps=81.2
-XMtop1  top1  mir   vdd   vdd   sky130_fd_pr__pfet_01v8     w=160  l=0.5  nf=8  ad=46.4  as=46.4  pd=324.6  ps=324.6
-XMtop2  top2  mir   vdd   vdd   sky130_fd_pr__pfet_01v8     w=160  l=0.5  nf=8  ad=46.4  as=46.4  pd=324.6  ps=324.6
+* Sinks of 1.75 mA each over 100 Ohm, whose noise current is then set by
+* the resistor rather than the device's gm.
+XMsink1 fold1 nsk   s1    vss   sky130_fd_pr__nfet_01v8     w=1400  l=2     nf=40  ad=406    as=406    pd=2823.2  ps=2823.2 
+XMsink2 fold2 nsk   s2    vss   sky130_fd_pr__nfet_01v8     w=1400  l=2     nf=40  ad=406    as=406    pd=2823.2  ps=2823.2 
+XRs1a   s1    vss   vss         sky130_fd_pr__res_high_po   w=5.73 l=2.5
+XRs1b   s1    vss   vss         sky130_fd_pr__res_high_po   w=5.73 l=2.5
+XRs2a   s2    vss   vss         sky130_fd_pr__res_high_po   w=5.73 l=2.5
+XRs2b   s2    vss   vss         sky130_fd_pr__res_high_po   w=5.73 l=2.5
+XMnc1   out   nnc   fold1 vss   sky130_fd_pr__nfet_01v8     w=240   l=1     nf=12  ad=69.6   as=69.6   pd=486.96  ps=486.96 
+XMnc2   mir   nnc   fold2 vss   sky130_fd_pr__nfet_01v8     w=240   l=1     nf=12  ad=69.6   as=69.6   pd=486.96  ps=486.96 
+XMpc1   out   npc   top1  vdd   sky130_fd_pr__pfet_01v8     w=60    l=0.5   nf=3   ad=17.4   as=17.4   pd=121.74  ps=121.74 
+XMpc2   mir   npc   top2  vdd   sky130_fd_pr__pfet_01v8     w=60    l=0.5   nf=3   ad=17.4   as=17.4   pd=121.74  ps=121.74 
+XMtop1  top1  mir   vdd   vdd   sky130_fd_pr__pfet_01v8     w=240   l=0.5   nf=12  ad=69.6   as=69.6   pd=486.96  ps=486.96 
+XMtop2  top2  mir   vdd   vdd   sky130_fd_pr__pfet_01v8     w=240   l=0.5   nf=12  ad=69.6   as=69.6   pd=486.96  ps=486.96 
 
 * ---------------------------------------------------------------- feedback, high range
 XCf0a   in    fb               sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7

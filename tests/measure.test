@@ -471,4 +471,34 @@ test post-settings-garbled {an unreadable settings line fails} -setup {
     removeDirectory post_settings
 } -result {1 1}
 
+# ---------------------------------------------------------------- noise contributors
+# Known case: total 1 mV rms; xa.xm1 0.6 mV (36 %), xb.xr1 body 0.3 and
+# head 0.4 mV (25 %), xa.xm2 0.45 mV (20.25 %), xb.xr2 0.1 mV (1 %).
+proc ranked_names {ranking} {
+    lmap entry $ranking { lindex $entry 0 }
+}
+
+test noise-known {largest first, in percent of the output power} -body {
+    set ranking [measure::noise_contributors [file join $cases noise_summary.txt] 3]
+    list [ranked_names $ranking] \
+        [near [lindex $ranking 0 1] 36.0 1e-9] [near [lindex $ranking 1 1] 25.0 1e-9] \
+        [near [lindex $ranking 2 1] 20.25 1e-9]
+} -result {{xa.xm1 xb.xr1 xa.xm2} 1 1 1}
+
+test noise-reversed {the same ranking from lines in the reverse order} -body {
+    ranked_names [measure::noise_contributors [file join $cases noise_summary_reversed.txt] 4]
+} -result {xa.xm1 xb.xr1 xa.xm2 xb.xr2}
+
+test noise-missing {a missing summary fails} -body {
+    measure::noise_contributors [file join $cases no_such_summary.txt] 5
+} -returnCodes error -match glob -result {*missing*}
+
+test noise-garbled {a value that is no number fails} -body {
+    measure::noise_contributors [file join $cases noise_summary_garbled.txt] 5
+} -returnCodes error -match glob -result {*holds no number*}
+
+test noise-no-total {a summary without its total fails} -body {
+    measure::noise_contributors [file join $cases noise_summary_no_total.txt] 5
+} -returnCodes error -match glob -result {*has no total*}
+
 cleanupTests
