@@ -30,8 +30,8 @@ XMobfc  ib_outbuf  ibias xobf vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 a
 * ---------------------------------------------------------------- reference ladder
 * Sections are sized with the 1 kOhm source of vref counted in, 120 kOhm in all.
 XRtop   vref       tapcm vss       sky130_fd_pr__res_high_po   w=1  l=68.8
-XRmid   tapcm      tapsh vss       sky130_fd_pr__res_high_po   w=1  l=80.3
-XRbot   tapsh      vss   vss       sky130_fd_pr__res_high_po   w=1  l=93.9
+XRmid   tapcm      tapsh vss       sky130_fd_pr__res_high_po   w=1  l=82.0
+XRbot   tapsh      vss   vss       sky130_fd_pr__res_high_po   w=1  l=92.2
 
 * ---------------------------------------------------------------- vcm filter
 * 2.4 MOhm and 13.5 pF, 32 us. vcm reaches the CSA output with a noise gain

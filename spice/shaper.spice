@@ -36,8 +36,8 @@ XCd     nd    sum               sky130_fd_pr__cap_mim_m3_1  w=14.14 l=14.14
 XRpz    nd    sum   vss         sky130_fd_pr__res_high_po   w=0.35 l=1246.6
 
 * ---------------------------------------------------------------- feedback
-XRf     sum   fb    vss         sky130_fd_pr__res_high_po   w=0.35 l=694.0
-XCf     sum   fb                sky130_fd_pr__cap_mim_m3_1  w=4.15 l=4.15
+XRf     sum   fb    vss         sky130_fd_pr__res_high_po   w=0.35 l=654.7
+XCf     sum   fb                sky130_fd_pr__cap_mim_m3_1  w=4.28 l=4.28
 
 * ---------------------------------------------------------------- wiring
 Cwsum   sum   vss   5f
