@@ -483,3 +483,75 @@ the generator's declaration. Verilator, which runs the record, accepted
 that, but Icarus stopped with a declaration after use. The generator now
 comes first. A 200-event run gave the same held values from the
 Verilator builds before and after the move and from Icarus.
+
+6. Front end at 50 ns shaping
+=============================
+
+6.1 Shaping four times slower than specified
+--------------------------------------------
+
+The shaper peaked 116 ns after a charge impulse at tt. Its feedback T
+had been set long to cancel the SiPM decay, but a first network of two
+25 ns poles on the same amplifiers still peaked 76 ns after the impulse.
+The preamplifier's output took 43 ns from 10 to 90%, because the pair's
+1 mA a side gave 16 mS against 340 pF at the input, and the shaper
+amplifier added about 20 ns, because its 40 µA first stage gave a
+gain-bandwidth near 150 MHz behind a noise gain of about 12 (Cd over
+Cf2). The preamplifier now runs its pair at 1.43 mA a side (25 mS, a
+31 ns rise), the shaper's first stage at 57 µA a side with a 0.25 pF
+Miller capacitor, and the network is a plain CR-RC of 24 ns a pole
+(Rs 63 kΩ, Cd 0.4 pF, Rpz 1.25 MΩ, Rf2 655 kΩ, Cf2 37 fF). The peaking
+time is 52.3 ns at tt and 41.4 to 59.2 ns over the corners (noise bench,
+schematic front end).
+
+6.2 Output noise from the sinks and the tail's bias
+---------------------------------------------------
+
+The per-device noise summary at tt gave 41% of the output noise power
+to the folding sinks, 27% to the tail's bias mirror and 9% to the input
+pair. The sinks ran at 13 gm/Id with 14 mS each, almost the pair's own
+gm, and the 20 µA diode that sets the tail was mirrored 100 times, so
+its noise reached the pair through the unequal loads of its two gates
+(the detector's 320 pF and the vcm decoupling). Each sink now sits on
+about 107 Ω of res_high_po (0.18 V), whose noise current is below the device's,
+and the tail's gate is filtered by 1 MΩ and 5 pF to vdd, bypassed while
+rst_n is low. The pair now carries 34% and the sinks with their
+resistors 25% of the noise power at tt.
+
+6.3 A faster shaper amplifier that cost SNR
+-------------------------------------------
+
+Widening the shaper's pair for headroom at ff_hot cut the peaking time
+at ff_hot from 49 to 47 ns and the SNR from 18.1 to 16.5, because the
+amplifier's own closed-loop bandwidth had acted as a further filter
+pole and the wider gate raised the noise gain above 100 MHz. A slower
+first stage (30 µA a side) with shorter network poles for the same
+peaking time gave 15.3 at ff_hot, and 0.4 mA more in the preamplifier
+gave the same SNR with a shorter peaking time. The faster amplifier is
+kept. The SNR is 22.3 at tt and 16.5 at ff_hot, inside the row and
+short of the 20 aimed at for ff_hot and sf_cold.
+
+6.4 Cascode and shaper pair out of saturation at full scale
+-----------------------------------------------------------
+
+At 12.5 p.e. the preamplifier output fell to 0.405 V, where its NMOS
+cascode left saturation, and at ff_hot the shaper's pair was in triode
+with its drains on the NMOS load diodes. vcm is now 0.85 V and vsh
+0.45 V (the baseline stays at vsh(1 + k) − k·vcm with k = 0.5), and the
+shaper's loads are lvt devices at 15/0.5 µm with the output device
+scaled to them. The headroom bench gives a least Vds − Vdsat over the
+preamplifier's and shaper's signal path at full scale in both ranges of
+24 mV (ss_cold, the mirror-side cascode) and at least 67 mV elsewhere
+at tt.
+
+6.5 Folding current lost to unequal degeneration
+------------------------------------------------
+
+With the sinks first degenerated, the operating point put the folding
+nodes at 1.39 V with no current in the cascode branches. The sink
+reference's degeneration was 4.4 kΩ against the sinks' 129 Ω including
+the resistor heads, so the sinks carried 1.40 mA against the pair's
+1.40 mA a side, and the 0.25 mA of the branches, a small difference of
+two large currents, was gone. The reference resistor is now sized from
+the sinks' measured resistance times the width ratio, which gives
+1.64 mA a sink and 0.21 mA a branch at tt.
