@@ -6,26 +6,26 @@
 .subckt csa vdd vss in out fb vcm range ib rst_n
 
 * ---------------------------------------------------------------- bias
-XMnref  ib    ib    vss   vss   sky130_fd_pr__nfet_01v8     w=16    l=4            ad=4.64   as=4.64   pd=32.58   ps=32.58  
-XMntail ntail ib    vss   vss   sky130_fd_pr__nfet_01v8     w=32    l=4            ad=9.28   as=9.28   pd=64.58   ps=64.58  
-XMpdt   ntail ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=10    l=1            ad=2.9    as=2.9    pd=20.58   ps=20.58  
-XMnpc   npc   ib    vss   vss   sky130_fd_pr__nfet_01v8     w=16    l=4            ad=4.64   as=4.64   pd=32.58   ps=32.58  
-XMpdc   npc   npc   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1     l=1            ad=0.29   as=0.29   pd=2.58    ps=2.58   
-XMpnc   nnc   ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=5     l=1            ad=1.45   as=1.45   pd=10.58   ps=10.58  
-XMndc   nnc   nnc   vss   vss   sky130_fd_pr__nfet_01v8     w=1     l=3            ad=0.29   as=0.29   pd=2.58    ps=2.58   
-XMpgc   vgc   ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=5     l=1            ad=1.45   as=1.45   pd=10.58   ps=10.58  
-XMngc   vgc   vgc   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=80    l=0.5          ad=23.2   as=23.2   pd=160.58  ps=160.58 
+XMnref  ib    ib    vss   vss   sky130_fd_pr__nfet_01v8     w=16    l=4            ad=4.64   as=4.64   pd=32.58   ps=32.58
+XMntail ntail ib    vss   vss   sky130_fd_pr__nfet_01v8     w=32    l=4            ad=9.28   as=9.28   pd=64.58   ps=64.58
+XMpdt   ntail ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=10    l=1            ad=2.9    as=2.9    pd=20.58   ps=20.58
+XMnpc   npc   ib    vss   vss   sky130_fd_pr__nfet_01v8     w=16    l=4            ad=4.64   as=4.64   pd=32.58   ps=32.58
+XMpdc   npc   npc   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1     l=1            ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMpnc   nnc   ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=5     l=1            ad=1.45   as=1.45   pd=10.58   ps=10.58
+XMndc   nnc   nnc   vss   vss   sky130_fd_pr__nfet_01v8     w=1     l=3            ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMpgc   vgc   ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=5     l=1            ad=1.45   as=1.45   pd=10.58   ps=10.58
+XMngc   vgc   vgc   vss   vss   sky130_fd_pr__nfet_01v8_lvt w=80    l=0.5          ad=23.2   as=23.2   pd=160.58  ps=160.58
 
 * The tail's gate is filtered, because the 20 uA diode's noise, mirrored
 * 150 times, otherwise reaches the pair through its unequal gate loads.
 * While rst_n is low the filter is bypassed for start-up.
 XRtf    ntail ntf   vss         sky130_fd_pr__res_high_po   w=0.35 l=1000
 XCtf1   vdd   ntf               sky130_fd_pr__cap_mim_m3_1  w=50   l=50
-XMtfb   ntail start ntf   vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15         ad=0.29   as=0.29   pd=2.58    ps=2.58   
+XMtfb   ntail start ntf   vss   sky130_fd_pr__nfet_01v8     w=1     l=0.15         ad=0.29   as=0.29   pd=2.58    ps=2.58
 
-* sink reference, degenerated like the sinks
-XMpsr   nsk   ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=20    l=1            ad=5.8    as=5.8    pd=40.58   ps=40.58  
-XMnsr   nsk   nsk   sr    vss   sky130_fd_pr__nfet_01v8     w=33    l=2            ad=9.57   as=9.57   pd=66.58   ps=66.58  
+* sink reference, degenerated like the sinks, 39 uA
+XMpsr   nsk   ntail vdd   vdd   sky130_fd_pr__pfet_01v8     w=20    l=1            ad=5.8    as=5.8    pd=40.58   ps=40.58
+XMnsr   nsk   nsk   sr    vss   sky130_fd_pr__nfet_01v8     w=33    l=2            ad=9.57   as=9.57   pd=66.58   ps=66.58
 XRsr    sr    vss   vss         sky130_fd_pr__res_high_po   w=1    l=13.0
 
 * bias decoupling, referred to the rail each gate belongs to
@@ -35,16 +35,17 @@ XCsink  nsk   vss               sky130_fd_pr__cap_mim_m3_1  w=10   l=10
 XCgc    vgc   vss               sky130_fd_pr__cap_mim_m3_1  w=30   l=30
 
 * ---------------------------------------------------------------- input pair
-* 3.0 mA tail, pair in moderate inversion for gm/Id
-XMtail  tail  ntf   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1500  l=1     nf=30  ad=435    as=435    pd=3017.4  ps=3017.4 
+* 2.85 mA tail. 1.43 mA a side gives 25 mS against the detector's 320 pF,
+* a 31 ns rise, and the pair sits in moderate inversion for gm/Id.
+XMtail  tail  ntf   vdd   vdd   sky130_fd_pr__pfet_01v8     w=1500  l=1     nf=30  ad=435    as=435    pd=3017.4  ps=3017.4
 XM1     d1    in    tail  tail  sky130_fd_pr__pfet_01v8_lvt w=14000 l=0.35  nf=280 ad=4060   as=4060   pd=28162.4 ps=28162.4
 XM2     d2    vcm   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=14000 l=0.35  nf=280 ad=4060   as=4060   pd=28162.4 ps=28162.4
 
 * The pair's own output resistance is only a few kOhm, so each drain is
 * cascoded. Both devices are lvt with the body on the source, so the pair
 * keeps a Vsd near vcm - vgc over the corners.
-XM1c    fold1 vgc   d1    d1    sky130_fd_pr__pfet_01v8_lvt w=3000  l=0.35  nf=60  ad=870    as=870    pd=6034.8  ps=6034.8 
-XM2c    fold2 vgc   d2    d2    sky130_fd_pr__pfet_01v8_lvt w=3000  l=0.35  nf=60  ad=870    as=870    pd=6034.8  ps=6034.8 
+XM1c    fold1 vgc   d1    d1    sky130_fd_pr__pfet_01v8_lvt w=3000  l=0.35  nf=60  ad=870    as=870    pd=6034.8  ps=6034.8
+XM2c    fold2 vgc   d2    d2    sky130_fd_pr__pfet_01v8_lvt w=3000  l=0.35  nf=60  ad=870    as=870    pd=6034.8  ps=6034.8
 
 * ---------------------------------------------------------------- vcm decoupling
 * XM2's gate is comparable to the reference filter, so twelve local units
@@ -63,20 +64,22 @@ XCcm11    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
 XCcm12    vcm   vss               sky130_fd_pr__cap_mim_m3_1  w=29   l=29
 
 * ---------------------------------------------------------------- folded cascode
-* Sinks of 1.75 mA each over 100 Ohm, whose noise current is then set by
-* the resistor rather than the device's gm.
-XMsink1 fold1 nsk   s1    vss   sky130_fd_pr__nfet_01v8     w=1400  l=2     nf=40  ad=406    as=406    pd=2823.2  ps=2823.2 
-XMsink2 fold2 nsk   s2    vss   sky130_fd_pr__nfet_01v8     w=1400  l=2     nf=40  ad=406    as=406    pd=2823.2  ps=2823.2 
+* Sinks of 1.64 mA over 107 Ohm (0.18 V), so that their noise current is
+* set mostly by the resistor rather than by the device's gm. The branches
+* carry the 0.21 mA left over from the pair, a small difference of two
+* large currents, so XRsr is the sinks' resistance times the width ratio.
+XMsink1 fold1 nsk   s1    vss   sky130_fd_pr__nfet_01v8     w=1400  l=2     nf=40  ad=406    as=406    pd=2823.2  ps=2823.2
+XMsink2 fold2 nsk   s2    vss   sky130_fd_pr__nfet_01v8     w=1400  l=2     nf=40  ad=406    as=406    pd=2823.2  ps=2823.2
 XRs1a   s1    vss   vss         sky130_fd_pr__res_high_po   w=5.73 l=2.5
 XRs1b   s1    vss   vss         sky130_fd_pr__res_high_po   w=5.73 l=2.5
 XRs2a   s2    vss   vss         sky130_fd_pr__res_high_po   w=5.73 l=2.5
 XRs2b   s2    vss   vss         sky130_fd_pr__res_high_po   w=5.73 l=2.5
-XMnc1   out   nnc   fold1 vss   sky130_fd_pr__nfet_01v8     w=240   l=1     nf=12  ad=69.6   as=69.6   pd=486.96  ps=486.96 
-XMnc2   mir   nnc   fold2 vss   sky130_fd_pr__nfet_01v8     w=240   l=1     nf=12  ad=69.6   as=69.6   pd=486.96  ps=486.96 
-XMpc1   out   npc   top1  vdd   sky130_fd_pr__pfet_01v8     w=60    l=0.5   nf=3   ad=17.4   as=17.4   pd=121.74  ps=121.74 
-XMpc2   mir   npc   top2  vdd   sky130_fd_pr__pfet_01v8     w=60    l=0.5   nf=3   ad=17.4   as=17.4   pd=121.74  ps=121.74 
-XMtop1  top1  mir   vdd   vdd   sky130_fd_pr__pfet_01v8     w=240   l=0.5   nf=12  ad=69.6   as=69.6   pd=486.96  ps=486.96 
-XMtop2  top2  mir   vdd   vdd   sky130_fd_pr__pfet_01v8     w=240   l=0.5   nf=12  ad=69.6   as=69.6   pd=486.96  ps=486.96 
+XMnc1   out   nnc   fold1 vss   sky130_fd_pr__nfet_01v8     w=240   l=1     nf=12  ad=69.6   as=69.6   pd=486.96  ps=486.96
+XMnc2   mir   nnc   fold2 vss   sky130_fd_pr__nfet_01v8     w=240   l=1     nf=12  ad=69.6   as=69.6   pd=486.96  ps=486.96
+XMpc1   out   npc   top1  vdd   sky130_fd_pr__pfet_01v8     w=60    l=0.5   nf=3   ad=17.4   as=17.4   pd=121.74  ps=121.74
+XMpc2   mir   npc   top2  vdd   sky130_fd_pr__pfet_01v8     w=60    l=0.5   nf=3   ad=17.4   as=17.4   pd=121.74  ps=121.74
+XMtop1  top1  mir   vdd   vdd   sky130_fd_pr__pfet_01v8     w=240   l=0.5   nf=12  ad=69.6   as=69.6   pd=486.96  ps=486.96
+XMtop2  top2  mir   vdd   vdd   sky130_fd_pr__pfet_01v8     w=240   l=0.5   nf=12  ad=69.6   as=69.6   pd=486.96  ps=486.96
 
 * ---------------------------------------------------------------- feedback, high range
 XCf0a   in    fb               sky130_fd_pr__cap_mim_m3_1  w=25.7 l=25.7

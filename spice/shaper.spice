@@ -1,6 +1,6 @@
 * shipeak CR-RC shaper
 * ------------------------------------------------------------------------
-* shaper.spice   inverting shaper, preamplifier and SiPM tails cancelled
+* shaper.spice   inverting CR-RC shaper, preamplifier tail cancelled
 * ------------------------------------------------------------------------
 
 .subckt shaper vdd vss in out fb vsh ib
@@ -14,23 +14,29 @@ XMpd    pb    pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=4    l=1    ad=1.1
 XCpb    vdd   pb                sky130_fd_pr__cap_mim_m3_1  w=10   l=10
 
 * ---------------------------------------------------------------- input stage
-* 120 uA tail. The pair and its lvt loads stay saturated at a 0.43 V input
-* at every corner.
-XMtail  tail  pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=24    l=1            ad=6.96   as=6.96   pd=48.58   ps=48.58  
-XM1     n1    sum   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=60    l=0.5   nf=2   ad=17.4   as=17.4   pd=121.16  ps=121.16 
-XM2     n2    vsh   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=60    l=0.5   nf=2   ad=17.4   as=17.4   pd=121.16  ps=121.16 
-XM3     n1    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=15    l=0.5          ad=4.35   as=4.35   pd=30.58   ps=30.58  
-XM4     n2    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=15    l=0.5          ad=4.35   as=4.35   pd=30.58   ps=30.58  
+* 115 uA tail. The lvt loads are wide for a low Vgs, so the pair keeps
+* its Vsd at a 0.45 V input at ff_hot, where the loads' diodes sat too high.
+XMtail  tail  pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=24    l=1            ad=6.96   as=6.96   pd=48.58   ps=48.58
+XM1     n1    sum   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=60    l=0.5   nf=2   ad=17.4   as=17.4   pd=121.16  ps=121.16
+XM2     n2    vsh   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=60    l=0.5   nf=2   ad=17.4   as=17.4   pd=121.16  ps=121.16
+XM3     n1    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=15    l=0.5          ad=4.35   as=4.35   pd=30.58   ps=30.58
+XM4     n2    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=15    l=0.5          ad=4.35   as=4.35   pd=30.58   ps=30.58
 
 * ---------------------------------------------------------------- output stage
-* The loop's noise gain is about 12, so the Miller amplifier is made fast
-* (a gain-bandwidth near 700 MHz) and still has a wide phase margin.
-XM5     out   n2    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=120   l=0.5   nf=4   ad=34.8   as=34.8   pd=242.32  ps=242.32 
-XM6     out   pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=96    l=1     nf=4   ad=27.84  as=27.84  pd=194.32  ps=194.32 
+* The loop's noise gain is Cd/Cf2, about 12, so the Miller amplifier is
+* made fast (a gain-bandwidth near 450 MHz) to add little to the 24 ns
+* poles, and its phase margin stays wide.
+XM5     out   n2    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=120   l=0.5   nf=4   ad=34.8   as=34.8   pd=242.32  ps=242.32
+XM6     out   pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=96    l=1     nf=4   ad=27.84  as=27.84  pd=194.32  ps=194.32
 XCc     n2    cz                sky130_fd_pr__cap_mim_m3_1  w=11.2 l=11.2
 XRz     cz    out   vss         sky130_fd_pr__res_high_po   w=1    l=1
 
 * ---------------------------------------------------------------- input network
+* Rpz Cd equals the preamplifier's Rf Cf (500 ns), which cancels its tail,
+* and (Rs || Rpz) Cd = Rf2 Cf2 = 24 ns. Rf2 / (Rs + Rpz) = 0.5 sets the
+* baseline from vsh and vcm. The SiPM's 150 ns decay is left uncancelled,
+* because a zero on it lifts the preamplifier's white noise several times.
+* Rs 63 kOhm, Cd 0.40 pF, Rpz 1.25 MOhm, Rf2 655 kOhm, Cf2 37 fF at tt
 XRs     in    nd    vss         sky130_fd_pr__res_high_po   w=0.35 l=62.9
 XCd     nd    sum               sky130_fd_pr__cap_mim_m3_1  w=14.14 l=14.14
 XRpz    nd    sum   vss         sky130_fd_pr__res_high_po   w=0.35 l=1246.6
