@@ -34,16 +34,19 @@ XRz     cz    out   vss         sky130_fd_pr__res_high_po   w=1    l=1
 * ---------------------------------------------------------------- input network
 * Rpz Cd equals the preamplifier's Rf Cf (500 ns), which cancels its tail,
 * and (Rs || Rpz) Cd = Rf2 Cf2 = 24 ns. Rf2 / (Rs + Rpz) = 0.5 sets the
-* baseline from vsh and vcm. The SiPM's 150 ns decay is left uncancelled,
-* because a zero on it lifts the preamplifier's white noise several times.
-* Rs 63 kOhm, Cd 0.40 pF, Rpz 1.25 MOhm, Rf2 655 kOhm, Cf2 37 fF at tt
-XRs     in    nd    vss         sky130_fd_pr__res_high_po   w=0.35 l=62.9
-XCd     nd    sum               sky130_fd_pr__cap_mim_m3_1  w=14.14 l=14.14
-XRpz    nd    sum   vss         sky130_fd_pr__res_high_po   w=0.35 l=1246.6
+* baseline from vsh and vcm. A low Rs keeps its own noise current small
+* against the signal's, at the cost of about 3% of range ratio through
+* the preamplifier's output resistance. The SiPM's 150 ns decay is left
+* uncancelled, because a zero on it lifts the preamplifier's white noise
+* several times.
+* Rs 31.5 kOhm, Cd 0.80 pF, Rpz 625 kOhm, Rf2 328 kOhm, Cf2 73 fF at tt
+XRs     in    nd    vss         sky130_fd_pr__res_high_po   w=0.35 l=31.4
+XCd     nd    sum               sky130_fd_pr__cap_mim_m3_1  w=20.00 l=20.00
+XRpz    nd    sum   vss         sky130_fd_pr__res_high_po   w=0.35 l=623.3
 
 * ---------------------------------------------------------------- feedback
-XRf     sum   fb    vss         sky130_fd_pr__res_high_po   w=0.35 l=654.7
-XCf     sum   fb                sky130_fd_pr__cap_mim_m3_1  w=4.28 l=4.28
+XRf     sum   fb    vss         sky130_fd_pr__res_high_po   w=0.35 l=327.4
+XCf     sum   fb                sky130_fd_pr__cap_mim_m3_1  w=6.05 l=6.05
 
 * ---------------------------------------------------------------- wiring
 Cwsum   sum   vss   5f
