@@ -8,9 +8,9 @@
 
 * ---------------------------------------------------------------- run settings
 * A whole-channel deck is one transient holding a train of events, because
-* the co-simulated logic can be loaded only once a process. Pulses npe1..8
-* come at t1..8 (npe = 0 leaves a pulse out). rst_n rises at rstoff and
-* falls for 20 ns at reset1..8, which ends an event once it has been read.
+* the co-simulated logic can be loaded only once a process. Pulses npe1..12
+* come at t1..12 (npe = 0 leaves a pulse out). rst_n rises at rstoff and
+* falls for 20 ns at reset1..12, which ends an event once it has been read.
 * The hold code is code until code_at, then code_late. ripple1..4 switch on
 * the supply ripple at four phases of the clock from their start times.
 * The supply, ibias and vref rise from ramp_from of their values over
@@ -23,9 +23,14 @@
 .param npe6 = 0      t6 = 1u
 .param npe7 = 0      t7 = 1u
 .param npe8 = 0      t8 = 1u
+.param npe9 = 0      t9 = 1u
+.param npe10 = 0     t10 = 1u
+.param npe11 = 0     t11 = 1u
+.param npe12 = 0     t12 = 1u
 .param rstoff = 5n
 .param reset1 = 100  reset2 = 100  reset3 = 100  reset4 = 100
 .param reset5 = 100  reset6 = 100  reset7 = 100  reset8 = 100
+.param reset9 = 100  reset10 = 100 reset11 = 100 reset12 = 100
 .param code   = 30   code_late = 30   code_at = 100
 .param range  = 0
 .param ripple = 0
@@ -79,6 +84,10 @@ Xp5      in      0       sipm_pulse  npe={npe5}  t0={t5}
 Xp6      in      0       sipm_pulse  npe={npe6}  t0={t6}
 Xp7      in      0       sipm_pulse  npe={npe7}  t0={t7}
 Xp8      in      0       sipm_pulse  npe={npe8}  t0={t8}
+Xp9      in      0       sipm_pulse  npe={npe9}  t0={t9}
+Xp10     in      0       sipm_pulse  npe={npe10} t0={t10}
+Xp11     in      0       sipm_pulse  npe={npe11} t0={t11}
+Xp12     in      0       sipm_pulse  npe={npe12} t0={t12}
 
 * ---------------------------------------------------------------- logic inputs
 * Clock, reset and code come with 1 ns edges through a driver's impedance.
@@ -94,7 +103,11 @@ Vrst4    rst_4   rst_5   PULSE(0 {-vdd} {reset4} 1n 1n 20n 1000)
 Vrst5    rst_5   rst_6   PULSE(0 {-vdd} {reset5} 1n 1n 20n 1000)
 Vrst6    rst_6   rst_7   PULSE(0 {-vdd} {reset6} 1n 1n 20n 1000)
 Vrst7    rst_7   rst_8   PULSE(0 {-vdd} {reset7} 1n 1n 20n 1000)
-Vrst8    rst_8   0       PULSE(0 {-vdd} {reset8} 1n 1n 20n 1000)
+Vrst8    rst_8   rst_9   PULSE(0 {-vdd} {reset8} 1n 1n 20n 1000)
+Vrst9    rst_9   rst_10  PULSE(0 {-vdd} {reset9} 1n 1n 20n 1000)
+Vrst10   rst_10  rst_11  PULSE(0 {-vdd} {reset10} 1n 1n 20n 1000)
+Vrst11   rst_11  rst_12  PULSE(0 {-vdd} {reset11} 1n 1n 20n 1000)
+Vrst12   rst_12  0       PULSE(0 {-vdd} {reset12} 1n 1n 20n 1000)
 Rrst     rst_s   rst_n   1k
 Vrange   range_s 0       {vdd*range}
 Rrange   range_s range   1k
