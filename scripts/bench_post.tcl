@@ -118,6 +118,85 @@ proc post_rearm {} {
     figure release_error_mv        [expr {1e3 * abs([dict get $behind peak_gap] - $lone_gap)}]
 }
 
+# A 1 p.e. event after an overload must open a window of its own: its
+# trigger rises within 300 ns of the pulse, its hold edge comes code x
+# 10 ns later and valid 200 ns after that, and it is read before a reset
+# pulse ends it.
+proc window_event {waves label pulse code} {
+    set event [measure::event $waves $pulse]
+    event_timing $label $event
+    set trigger [dict get $event trigger]
+    set hold_delay [expr {[dict get $event hold_edge] - $trigger}]
+    set valid_delay [expr {[dict get $event valid_edge] - [dict get $event hold_edge]}]
+    if {$trigger - $pulse > 300e-9 || $hold_delay < $code * 10e-9 || $hold_delay > $code * 10e-9 + 15e-9
+        || $valid_delay < 195e-9 || $valid_delay > 205e-9} {
+        error "the 1 p.e. pulse at $pulse s opened no window of its own"
+    }
+    set times [measure::wave $waves time]
+    set read [expr {[dict get $event valid_edge] + 5e-9}]
+    if {[measure::value_at $times [measure::wave $waves v(xdut.clear)] $read] > [measure::half_supply $waves]} {
+        error "the event of the pulse at $pulse s ended before it was read"
+    }
+    return $event
+}
+
+# Overloads of 10 and 100 times full scale at hold codes 255 and 30. Two
+# microseconds after 10 times full scale the shaper is still a few mV
+# above its baseline, so that 1 p.e. and the one 20 ns after trig falls
+# are judged by the peak gap, as second events are. Five microseconds
+# after 100 times full scale the tail is gone, so that 1 p.e. is judged
+# by its held value, which also shows that the preamplifier's gain is back.
+proc post_overload {} {
+    set waves [load ov_events]
+    set times [measure::wave $waves time]
+    set half [measure::half_supply $waves]
+    set trig [measure::wave $waves v(trig)]
+
+    # 1 p.e. events against the lone one at the same code
+    set gaps {}
+    set heights {}
+    foreach code {255 30} {
+        foreach name {lone after_10x after_100x} {
+            set event($name) [window_event $waves ${name}_$code [setting pulse_${name}_$code] $code]
+        }
+        lappend gaps [dict get $event(after_10x) peak_gap] [dict get $event(lone) peak_gap]
+        lappend heights [dict get $event(after_100x) held] [dict get $event(lone) held]
+        figure overload_10x_shift_${code}_mv [expr {1e3 * ([dict get $event(after_10x) held] - [dict get $event(lone) held])}]
+    }
+    figure overload_10x_error_mv  [expr {1e3 * [measure::worst_error $gaps]}]
+    figure overload_100x_error_mv [expr {1e3 * [measure::worst_error $heights]}]
+
+    # 1 p.e. 20 ns after trig falls, against the lone one at code 30
+    set release [measure::crossing $times $trig $half fall [setting release_from]]
+    set fired [measure::crossing $times [measure::wave $waves v(release_step)] 0.5 rise $release]
+    set behind [window_event $waves release $fired 30]
+    figure overload_release_pulse_delay_ns [expr {1e9 * ($fired - $release)}]
+    figure overload_release_error_mv [expr {1e3 * abs([dict get $behind peak_gap] - [dict get $event(lone) peak_gap])}]
+
+    # trigger release after each overload, the latest of each size
+    foreach size {10x 100x} names {{10x_255 10x_30 10x_release} {100x_255 100x_30}} {
+        set delays [lmap name $names {
+            set pulse [setting pulse_$name]
+            expr {[measure::crossing $times $trig $half fall $pulse] - $pulse}
+        }]
+        figure overload_${size}_trig_release_ns [expr {1e9 * [tcl::mathfunc::max {*}$delays]}]
+    }
+
+    # Preamplifier back within 5 mV of its level before the first pulse,
+    # up to the next pulse. After the last overload that is the end of the
+    # run, and the 1 p.e. fired on its release adds under 1 mV by then.
+    set preamp [measure::wave $waves v(xdut.csa_out)]
+    set rest [measure::value_at $times $preamp [setting pulse_lone_255]]
+    set returns {}
+    foreach code {255 30} {
+        lappend returns [measure::recovery $times $preamp $rest [setting pulse_100x_$code] \
+            [expr {[setting pulse_after_100x_$code] - 1e-9}] 5e-3]
+    }
+    figure overload_100x_preamp_return_ns [expr {1e9 * [tcl::mathfunc::max {*}$returns]}]
+    figure overload_10x_preamp_return_ns [expr {1e9 * [measure::recovery $times $preamp $rest \
+        [setting pulse_10x_release] [lindex $times end] 5e-3]}]
+}
+
 proc post_pileup {} {
     set waves [load pu_events]
     set events [events $waves {1pe 3pe lone train}]
@@ -278,6 +357,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         switch -- $bench {
             channel  { post_channel }
             rearm    { post_rearm }
+            overload { post_overload }
             pileup   { post_pileup }
             droop    { post_droop }
             inl_high { post_inl {1 2 4 6 8 10 12.5} }

@@ -166,6 +166,28 @@ proc measure::settled {times values target tolerance to} {
     return $since
 }
 
+# Time after from until values are back for good within tolerance of
+# rest: the last sample in (from, to] outside the band, or zero if none
+# was. A run still outside the band at to fails.
+proc measure::recovery {times values rest from to tolerance} {
+    if {$to <= $from} {
+        error "empty recovery interval $from to $to"
+    }
+    if {abs([value_at $times $values $to] - $rest) > $tolerance} {
+        error "not back within $tolerance of $rest by $to"
+    }
+    set outside $from
+    foreach time $times value $values {
+        if {$time > $to} {
+            break
+        }
+        if {$time > $from && abs($value - $rest) > $tolerance} {
+            set outside $time
+        }
+    }
+    return [expr {$outside - $from}]
+}
+
 # Largest and smallest value within [from, to], the ends included.
 proc measure::extremes {times values from to} {
     set highest [value_at $times $values $from]
@@ -292,6 +314,20 @@ proc measure::gain_pedestal {charge_a held_a charge_b held_b} {
         error "gain $gain is not positive"
     }
     return [list $gain [expr {$held_a - $gain * $charge_a}]]
+}
+
+# Largest distance between a value and its reference, from a flat list
+# of value, reference pairs.
+proc measure::worst_error {pairs} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "worst_error needs value and reference pairs"
+    }
+    set worst 0.0
+    foreach {value reference} $pairs {
+        set distance [expr {abs($value - $reference)}]
+        if {$distance > $worst} { set worst $distance }
+    }
+    return $worst
 }
 
 # Pile-up error in photo-electrons: the train's held value against the

@@ -120,6 +120,46 @@ test settled-outside {a time past the run fails} -body {
     measure::settled {0 1} {0 0} 0 0.1 3
 } -returnCodes error -match glob -result {*outside the run*}
 
+# A preamplifier output resting at 0.7 V drops to 0.2 V at 10 ns and
+# climbs back 1 mV/ns, so it is within 4.5 mV from 505.5 ns on. An earlier
+# dip before the overload must not count, and the band is taken around
+# the rest level given, not the level at the start.
+proc overload_output {} {
+    set times {0 2 3 5}
+    set values {0.7 0.6 0.7 0.7}
+    for {set time 10} {$time <= 800} {incr time 5} {
+        lappend times $time
+        lappend values [expr {min(0.7, 0.2 + 1e-3 * ($time - 10))}]
+    }
+    return [list $times $values]
+}
+
+test recovery-known {back within the band at the last sample outside it} -body {
+    lassign [overload_output] times values
+    list [near [measure::recovery $times $values 0.7 5 800 4.5e-3] 500 1e-6] \
+         [near [measure::recovery $times $values 0.7 5 800 0.095] 405 1e-6] \
+         [near [measure::recovery $times $values 0.68 5 800 0.0225] 460 1e-6]
+} -result {1 1 1}
+
+test recovery-overshoot {an output above its rest level is not back either} -body {
+    set times  {0   1   2   3   4   5}
+    set values {0.7 0.9 0.8 0.71 0.7 0.7}
+    measure::recovery $times $values 0.7 0 5 0.02
+} -result 2
+
+test recovery-never-left {an output that stays in the band recovers at once} -body {
+    measure::recovery {0 1 2} {0.7 0.701 0.7} 0.7 0 2 5e-3
+} -result 0
+
+test recovery-late {an output still outside the band at the end fails} -body {
+    lassign [overload_output] times values
+    measure::recovery $times $values 0.7 5 400 5e-3
+} -returnCodes error -match glob -result {not back within*}
+
+test recovery-outside {an interval past the run fails} -body {
+    measure::recovery {0 1 2} {0.7 0.7 0.7} 0.7 0 3 5e-3
+} -returnCodes error -match glob -result {*outside the run*}
+
 test average-ramp {a ramp averages to its middle, not its end} -body {
     list [near [measure::average {0 1 2} {0 1 2} 0 2] 1.0] \
          [near [measure::average {0 1 2} {2 2 2} 0.5 1.5] 2.0]
@@ -185,6 +225,19 @@ test pileup-both-orders {a high or low train reads as the same error} -body {
          [near [measure::pileup_error 0.370 0.374 0.04] 0.1] \
          [near [measure::pileup_error 0.378 0.370 0.04] 0.2]
 } -result {1 1 1}
+
+test worst-error-both-orders {the larger of two unequal errors wins in either order} -body {
+    list [near [measure::worst_error {0.301 0.300 0.2955 0.2985}] 0.003] \
+         [near [measure::worst_error {0.2955 0.2985 0.301 0.300}] 0.003]
+} -result {1 1}
+
+test worst-error-sign {an error below the reference counts like one above} -body {
+    list [near [measure::worst_error {0.298 0.300}] 0.002] [near [measure::worst_error {0.302 0.300}] 0.002]
+} -result {1 1}
+
+test worst-error-pairs {a value without its reference fails} -body {
+    list [catch {measure::worst_error {0.3 0.3 0.2}}] [catch {measure::worst_error {}}]
+} -result {1 1}
 
 # ---------------------------------------------------------------- events
 # A channel event drawn by hand: pulse at 40 ns, trigger at 45 ns, hold
@@ -443,6 +496,176 @@ test post-channel-gates-one-run {a missing 3 p.e. run fails} -setup {
     list $code [string match {*cg_3pe.dat is missing*} $output]
 } -cleanup {
     removeDirectory post_gates_one
+} -result {1 1}
+
+# An overload run drawn by hand at the deck's pulse times. Each level
+# changes in a step, written as two rows 1 ps apart so that crossings fall
+# on the step. A 1 p.e. event triggers 150 ns after its pulse and its
+# hold node ends gap above the shaper's 40 mV peak. An overload releases
+# trig after its release time and brings the preamplifier from 0.2 V back
+# to its 0.7 V rest at its return time. Entries of settings replace the
+# drawn levels and times.
+proc write_overload {directory {settings {}}} {
+    array set level {
+        gap_lone_255 1.0e-3  gap_after_10x_255 2.5e-3  held_lone_255 0.290   held_after_100x_255 0.2912
+        gap_lone_30  0.5e-3  gap_after_10x_30  1.0e-3  held_lone_30  0.291   held_after_100x_30  0.2906
+        gap_after_100x_255 1.0e-3  gap_after_100x_30 0.5e-3  gap_release -0.3e-3
+        held_after_10x_255 0.2935  held_after_10x_30 0.2925
+        release_10x_255 1.2e-6  release_10x_30 1.4e-6  release_10x_release 1.3e-6
+        release_100x_255 1.9e-6 release_100x_30 1.7e-6
+        return_100x_255 3.0e-6  return_100x_30 3.5e-6  return_10x_release 3.2e-6
+        return_10x_255 1.9e-6   return_10x_30 1.9e-6
+        hidden "" reset_early ""
+    }
+    array set level $settings
+    set pulses {
+        lone_255 0.22e-6  10x_255 3.45e-6  after_10x_255 5.45e-6  100x_255 8.65e-6  after_100x_255 13.65e-6
+        lone_30 16.85e-6  10x_30 17.85e-6  after_10x_30 19.85e-6  100x_30 20.85e-6  after_100x_30 25.85e-6
+        10x_release 26.85e-6
+    }
+    set steps {}
+    foreach {name pulse} $pulses {
+        if {[string match *x_* $name] && ![string match after_* $name]} {
+            lappend steps [expr {$pulse + 5e-9}] trig 1.8 [expr {$pulse + 10e-9}] csa 0.2 \
+                [expr {$pulse + 50e-9}] sh 1.2 [expr {$pulse + $level(release_$name)}] trig 0 \
+                [expr {$pulse + $level(release_$name)}] sh 0.25
+            if {[info exists level(return_$name)]} {
+                set back [expr {$pulse + $level(return_$name)}]
+                lappend steps [expr {$back - 1e-9}] csa 0.69 $back csa 0.7
+            }
+            continue
+        }
+        set code [lindex [split $name _] end]
+        lappend events $name $pulse $code
+    }
+    set fired [expr {26.85e-6 + $level(release_10x_release) + 20e-9}]
+    lappend steps $fired release 1
+    lappend events release $fired 30
+    set level(gap_release_30) $level(gap_release)
+    set level(held_release_30) 0.291
+    foreach {name pulse code} $events {
+        set key [expr {$name eq "release" ? "release_30" : $name}]
+        set trigger [expr {$pulse + 150e-9}]
+        set hold_edge [expr {$trigger + $code * 10e-9 + 4.5e-9}]
+        set end [expr {$hold_edge + ($name eq $level(reset_early) ? 203e-9 : 250e-9)}]
+        if {$name ne $level(hidden)} {
+            lappend steps $trigger trig 1.8 [expr {$pulse + 400e-9}] trig 0
+        }
+        lappend steps [expr {$pulse + 200e-9}] sh 0.29 [expr {$pulse + 400e-9}] sh 0.25 \
+            [expr {$pulse + 200e-9}] hold [expr {0.29 + $level(gap_$key)}] \
+            $hold_edge charge 0 [expr {$hold_edge + 100e-9}] out $level(held_$key) \
+            [expr {$hold_edge + 200e-9}] valid 1.8 \
+            $end charge 1.8 $end valid 0 $end out 0.25 $end hold 0.25 $end clear 1.8 \
+            [expr {$end + 160e-9}] clear 0
+    }
+    set columns {time vdd trig charge clear valid sh hold out unknown release csa}
+    array set now {vdd 1.8 trig 0 charge 1.8 clear 0 valid 0 sh 0.25 hold 0.25 out 0.25 unknown 0 release 0 csa 0.7}
+    set at {}
+    foreach {time column value} $steps {
+        dict lappend at $time $column $value
+    }
+    set rows {}
+    set row_of {{time} {
+        upvar now now columns columns
+        return [list $time {*}[lmap column [lrange $columns 1 end] { set now($column) }]]
+    }}
+    lappend rows [apply $row_of 0]
+    foreach time [lsort -real [dict keys $at]] {
+        lappend rows [apply $row_of [expr {$time - 1e-12}]]
+        array set now [dict get $at $time]
+        lappend rows [apply $row_of $time]
+    }
+    lappend rows [apply $row_of 31.45e-6]
+    set file [open [file join $directory ov_events.dat] w]
+    puts $file "time v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.sh) v(xdut.hold) v(out) v(xdut.xseq.unknown) v(release_step) v(xdut.csa_out)"
+    foreach row $rows {
+        puts $file [join $row " "]
+    }
+    close $file
+    set file [open [file join $directory settings.txt] w]
+    foreach {name pulse} $pulses {
+        puts $file "pulse_$name $pulse"
+    }
+    puts $file "release_from 26.95e-6"
+    close $file
+}
+
+test post-overload {overload figures of a drawn run} -setup {
+    set directory [makeDirectory post_overload]
+    write_overload $directory
+} -body {
+    lassign [run_post overload $directory] code output
+    list $code [regexp {overload_10x_error_mv = 1.5\n} $output] [regexp {overload_100x_error_mv = 1.2\n} $output] \
+        [regexp {overload_release_error_mv = 0.8\n} $output] [regexp {overload_10x_shift_255_mv = 3.5\n} $output] \
+        [regexp {overload_release_pulse_delay_ns = 20\n} $output] \
+        [regexp {overload_10x_trig_release_ns = 1400\n} $output] \
+        [regexp {overload_100x_trig_release_ns = 1900\n} $output] \
+        [regexp {overload_100x_preamp_return_ns = 3500\n} $output] \
+        [regexp {overload_10x_preamp_return_ns = 3200$} $output] \
+        [regexp {event_after_10x_255_hold_delay_ns = 2554.5\n} $output]
+} -cleanup {
+    removeDirectory post_overload
+} -result {0 1 1 1 1 1 1 1 1 1 1}
+
+test post-overload-swapped {the worse code wins whichever it is} -setup {
+    set directory [makeDirectory post_overload_swapped]
+    write_overload $directory {gap_after_10x_255 1.5e-3 gap_after_10x_30 2.0e-3
+        held_after_100x_255 0.2904 held_after_100x_30 0.2922
+        return_100x_255 3.6e-6 return_100x_30 3.1e-6 release_100x_255 1.6e-6}
+} -body {
+    lassign [run_post overload $directory] code output
+    list $code [regexp {overload_10x_error_mv = 1.5\n} $output] [regexp {overload_100x_error_mv = 1.2\n} $output] \
+        [regexp {overload_100x_preamp_return_ns = 3600\n} $output] \
+        [regexp {overload_100x_trig_release_ns = 1700\n} $output]
+} -cleanup {
+    removeDirectory post_overload_swapped
+} -result {0 1 1 1 1}
+
+test post-overload-no-window {a 1 p.e. pulse that opens no window fails} -setup {
+    set directory [makeDirectory post_overload_hidden]
+    write_overload $directory {hidden after_10x_30}
+} -body {
+    lassign [run_post overload $directory] code output
+    list $code [string match {*opened no window*} $output]
+} -cleanup {
+    removeDirectory post_overload_hidden
+} -result {1 1}
+
+test post-overload-unread {an event ended before its held value is read fails} -setup {
+    set directory [makeDirectory post_overload_unread]
+    write_overload $directory {reset_early after_100x_255}
+} -body {
+    lassign [run_post overload $directory] code output
+    list $code [string match {*ended before it was read*} $output]
+} -cleanup {
+    removeDirectory post_overload_unread
+} -result {1 1}
+
+test post-overload-not-back {a preamplifier not back by the next pulse fails} -setup {
+    set directory [makeDirectory post_overload_late]
+    write_overload $directory {return_100x_30 5.5e-6}
+} -body {
+    lassign [run_post overload $directory] code output
+    list $code [string match {*not back within*} $output]
+} -cleanup {
+    removeDirectory post_overload_late
+} -result {1 1}
+
+test post-overload-garbled {a run without the preamplifier output fails} -setup {
+    set directory [makeDirectory post_overload_garbled]
+    write_overload $directory
+    set path [file join $directory ov_events.dat]
+    set file [open $path r]
+    set text [read $file]
+    close $file
+    set file [open $path w]
+    puts -nonewline $file [string map {v(xdut.csa_out) v(xdut.csa)} $text]
+    close $file
+} -body {
+    lassign [run_post overload $directory] code output
+    list $code [string match {*no vector v(xdut.csa_out)*} $output]
+} -cleanup {
+    removeDirectory post_overload_garbled
 } -result {1 1}
 
 test post-missing {a missing waveform fails the post script} -setup {
