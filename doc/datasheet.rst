@@ -114,6 +114,28 @@ opens no window, because the window flip-flop is clocked by trig's rising
 edge. A 1 p.e. pulse arriving 20 ns after trig falls on such a tail is
 held like a lone one (release_error row).
 
+Past full scale the preamplifier's recovery section closes a diode from
+its input to its output once the output is 0.50 to 0.55 V below rest,
+and opens it at 0.39 to 0.45 V, so the overload's charge leaves through
+the amplifier instead of waiting on the detector's capacitance. The
+recovery times after 125 and 1250 p.e. in the high range (10 and 100
+times full scale) are listed below, from the overload bench. The
+preamplifier's return is to within 5 mV of its rest level. Overloads of
+the low range were not run.
+
+=================================== ======== ======== ========
+Recovery (µs)                       tt       ss_cold  ff_hot
+=================================== ======== ======== ========
+trig release, 10 times full scale   1.44     1.65     1.33
+trig release, 100 times full scale  1.87     2.11     1.78
+Preamplifier back, 10 times         3.55     4.21     3.03
+Preamplifier back, 100 times        3.86     4.53     3.38
+=================================== ======== ======== ========
+
+A 1 p.e. pulse 2 µs after 10 times full scale, 5 µs after 100 times, or
+20 ns after trig falls after 10 times, at hold codes 30 and 255, is held
+like a lone one (rows in section 4.1).
+
 3.6 Start-up
 ------------
 
@@ -256,6 +278,9 @@ First event after start (mV)    2             0.0032   0.015    0.00016  powerup
 1 p.e. after re-arm (mV)        2             0.00008  0.00007  0.00064  rearm             X
 1 p.e. 900 ns behind (mV)       2             0.00091  0.00069  0.0014   rearm             X
 1 p.e. 20 ns after release (mV) 2             0.0029   0.0014   0.025    rearm             X
+1 p.e. 2 µs after 10× (mV)      2             0.022    0.022    0.048    overload          X
+1 p.e. 5 µs after 100× (mV)     2             0.20     0.21     0.27     overload          X
+1 p.e. on release, 10× (mV)     2             0.051    0.036    0.11     overload          X
 =============================== ============= ======== ======== ======== ================= =======
 
 At tt the channel with the sequencer as transistors (channel_gates and
@@ -443,7 +468,8 @@ bias      lvt PMOS cascode mirrors, ladder taps with RC filters, filter    60 µ
           bypass while rst_n is low by 1 µm switches with dummies
 csa       lvt PMOS pair (7000/0.35 µm, 1 mA each), cascoded folded         2.2 mA
           cascode, 4 pF and 124 kΩ feedback, seven switched range units,
-          transmission-gate reset with half-size dummies while rst_n is low
+          transmission-gate reset with half-size dummies while rst_n is
+          low, latched diode clamp from in to fb past full scale
 shaper    two-stage Miller amplifier, Rs 110 kΩ, Cd 0.5 pF, Rpz 1 MΩ,      0.3 mA
           feedback T of 2 × 356 kΩ, 2 × 309 fF and 371 fF to vss
 disc      lvt PMOS pair (56/1.4 µm), diode loads with cross-coupled pair   0.17 mA

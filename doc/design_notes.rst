@@ -413,6 +413,69 @@ stays within 5 mV from 8.0 µs after the supply ramp starts at ss_cold
 (7.0 µs before), still inside the 11 µs for which the powerup bench
 holds rst_n low.
 
+4.13 Channel blind after an overload
+-----------------------------------
+
+In the first run of the overload bench at tt, a 125 p.e. pulse (10
+times the high range's full scale) held the preamplifier output at
+0.07 V and trig high for 4.5 µs, so the 1 p.e. pulse 2 µs later opened
+no window. After 1250 p.e. the input rose from 0.70 to 1.28 V and trig
+stayed high to the end of the run, 25 µs later (30 µs in a run of the
+front end alone). The saved nets showed the cause: past full scale
+the amplifier's output reaches its floor, the charge that Cf cannot take
+stays on the detector's 320 pF, and only Rf drains it, at 5 to 10 µA.
+The shaper follows the output's DC level with its gain of 0.64 and sits
+at 0.65 V the whole time.
+
+The preamplifier now has an overload recovery section. A latch sensing
+in − fb closes at 0.50 to 0.55 V, past the 0.28 to 0.31 V of full
+scale, and switches the gate of a 40 µm clamp transistor to in, which
+makes it a diode from in to fb. The amplifier's output sinks the
+detector's current through it while the pulse lasts, and the latch opens
+at 0.39 to 0.45 V, once that current has decayed. Cf keeps its charge,
+so the output then returns with the feedback constant, which the
+shaper's pole-zero network cancels. In the overload bench trig now falls
+1.33 to 1.65 µs after 10 times full scale and 1.78 to 2.11 µs after 100
+times (ff_hot to ss_cold), and every 1 p.e. pulse is held within 0.3 mV
+of a lone one.
+
+Two microseconds after 10 times full scale the 1 p.e. pulse is held 1.9
+to 4.3 mV above a lone one, because the shaper is still on the
+overload's tail while the preamplifier returns (3.0 to 4.2 µs to within
+5 mV of rest). That pulse is therefore judged by the gap between the
+hold node and the shaper's own peak, as second events are (note 4.3).
+Five microseconds after 100 times full scale the tail is gone and the
+held value itself is compared.
+
+4.14 Overload clamp that oscillated
+-----------------------------------
+
+The first recovery path sank the input's excess charge to vss through an
+NMOS mirror driven by a comparator on in − fb. In a run of the front end
+at tt it oscillated through the overload, and the preamplifier output
+swung between 0.1 and 1.65 V. Cf turns the sink's current into output
+voltage at 250 mV/ns per mA, so in the few nanoseconds that the
+comparator needs to release, the sink drains volts' worth of charge. A
+clamp between in and fb is a feedback element instead, whose current
+follows in − fb without delay, so nothing has to act within
+nanoseconds. With the clamp switched to a diode by the latch, the same
+run recovered without ringing.
+
+4.15 Hold detector's channel across Cf
+--------------------------------------
+
+The latch's hold detector (XMoff, 40/0.5 µm) first had its source on fb
+and its drain switched. An AC run of the recovery section alone showed
+the capacitance from in to fb rising from 12 fF at rest to 71 fF at
+full scale (in − fb of 0.35 V) at tt, and from 17 to 88 fF at ff_hot,
+because the channel forms under the gate as in − fb nears its
+threshold. Across Cf's 4 pF that is a gain change of up to 1.8% at full
+scale. Its source is now switched instead, so that with the latch open
+the channel has nothing to connect to, and the capacitance from in to fb
+rises only from 1.1 to 2.9 fF at tt and from 1.3 to 3.7 fF at ff_hot,
+0.06% of Cf. The 70 fF that the section adds from in to vss does not
+enter the gain.
+
 5. Model and logic benches
 ==========================
 

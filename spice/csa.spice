@@ -144,23 +144,23 @@ XMdum_n in    startb in   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.2
 XMdum_p in    start  in   vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * ---------------------------------------------------------------- overload recovery
-* Past full scale the output rails and Rf alone drains the charge, 25 to
-* 40 us after 100 times full scale. A latch sensing in - fb closes a
-* clamp from in to fb, which the amplifier's output then sinks, so the
-* output stays near 0.45 V below rest until the detector's current has
-* decayed. The clamp is a diode (gate switched to in), not a switch, so
-* the loop needs no control of its own and Cf keeps its charge when it
-* opens. Levels are in - fb, so they follow the rest level:
-*   full scale (12.5 p.e. high, 100 p.e. low)   0.28 to 0.31 V
+* Past full scale the output sits at its floor and only Rf drains the
+* detector's charge, 25 to 40 us after 100 times full scale. The latch
+* switches the clamp's gate to in, so that XMclamp is a diode from in to
+* fb through which the output sinks the overload. A diode needs no
+* control loop, and Cf keeps its charge when the latch opens, so the
+* output returns with RfCf, which the shaper cancels.
+* Levels of in - fb, which follow the rest level (tt, ss_cold, ff_hot,
+* sf_cold at vcm 0.70 V, 15 mV higher at 0.80 V):
+*   full scale, 12.5 p.e. high or 100 p.e. low   0.28 to 0.31 V
 *   latch closes (XMon)                          0.50 to 0.55 V
-*   latch opens  (XMon with XMoff)               0.39 to 0.45 V
-* over tt, ss_cold, ff_hot and sf_cold at vcm 0.70 V, and 15 mV higher at
-* 0.80 V. Below the closing level only junction leakage flows from in,
-* 1.4 to 10 pA, the same at rest and at full scale.
+*   latch opens (XMon and XMoff)                 0.39 to 0.45 V
+* Below the closing level in leaks 1.4 to 12 pA of junction current into
+* the section, the same at rest and at full scale.
 XMpull   sense      vss        vdd        vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.12  as=0.12  pd=1.42   ps=1.42
 XMon     sense      in         fb         vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  ad=1.16  as=1.16  pd=8.58   ps=8.58
 * XMoff's source is switched, not its drain, because with the source on
-* fb its channel would add up to 0.2 pF across Cf near full scale.
+* fb its channel would add up to 90 fF across Cf near full scale.
 XMoff    sense      in         held       vss  sky130_fd_pr__nfet_01v8_lvt w=40   l=0.5  nf=4 ad=11.6  as=11.6  pd=81.2   ps=81.2
 XMhold   held       overload   fb         vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMinv1p  overload   sense      vdd        vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26   ps=2.26
