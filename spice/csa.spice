@@ -155,6 +155,7 @@ XMdum_p in    start  in   vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.5
 *   full scale, 12.5 p.e. high or 100 p.e. low   0.28 to 0.31 V
 *   latch closes (XMon)                          0.50 to 0.55 V
 *   latch opens (XMon and XMoff)                 0.39 to 0.45 V
+* The closing level is lowest, 0.47 V, at ff, 70 C and 1.62 V.
 * Below the closing level in leaks 1.4 to 12 pA of junction current into
 * the section, the same at rest and at full scale.
 XMpull   sense      vss        vdd        vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.12  as=0.12  pd=1.42   ps=1.42
