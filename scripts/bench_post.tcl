@@ -123,16 +123,20 @@ proc post_rearm {} {
 # 10 ns later and valid 200 ns after that, and it is read before a reset
 # pulse ends it.
 proc window_event {waves label pulse code} {
+    set times [measure::wave $waves time]
+    set trig [measure::wave $waves v(trig)]
+    if {[catch {measure::crossing $times $trig [measure::half_supply $waves] rise $pulse} trigger]
+        || $trigger - $pulse > 300e-9} {
+        error "the 1 p.e. pulse at $pulse s opened no window of its own"
+    }
     set event [measure::event $waves $pulse]
     event_timing $label $event
-    set trigger [dict get $event trigger]
     set hold_delay [expr {[dict get $event hold_edge] - $trigger}]
     set valid_delay [expr {[dict get $event valid_edge] - [dict get $event hold_edge]}]
-    if {$trigger - $pulse > 300e-9 || $hold_delay < $code * 10e-9 || $hold_delay > $code * 10e-9 + 15e-9
+    if {$hold_delay < $code * 10e-9 || $hold_delay > $code * 10e-9 + 15e-9
         || $valid_delay < 195e-9 || $valid_delay > 205e-9} {
         error "the 1 p.e. pulse at $pulse s opened no window of its own"
     }
-    set times [measure::wave $waves time]
     set read [expr {[dict get $event valid_edge] + 5e-9}]
     if {[measure::value_at $times [measure::wave $waves v(xdut.clear)] $read] > [measure::half_supply $waves]} {
         error "the event of the pulse at $pulse s ended before it was read"
