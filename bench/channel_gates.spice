@@ -9,11 +9,16 @@
 +     i(vsupply) i(v.xdut.xseq.vgates)
 
 * ---------------------------------------------------------------- step control
-* The gates' nodes hold a few fC, below the default chgtol, so the
-* truncation error never shortens a step there and a flip-flop can switch
-* inside one step across a clock edge. chgtol=1e-16 keeps the steps at
-* the edges near 0.1 ns, and KLU solves the larger matrix faster.
-.option chgtol=1e-16 klu
+* The default truncation check lets a flip-flop switch inside one step at
+* a clock edge. trtol=2 and a breakpoint in the middle of every clock edge
+* keep most steps there at 20 to 70 ps, for a little over half the CPU
+* time of chgtol=1e-16, and KLU solves the larger matrix faster.
+.option trtol=2 klu
+Vedge    edge    0       PULSE(0 1 2.5n 0.2n 0.2n 4.8n 10n)
+
+* An EXP source sets no breakpoint, and a step across the pulse's 0.14 ns
+* rise delivers the wrong charge and moves the trigger.
+Vonset   onset   0       PWL(0 0 {t1} 0 {t1+1n} 1)
 
 .control
 set wr_singlescale
@@ -28,12 +33,22 @@ echo "pulse_3pe 220e-9" >> settings.txt
 
 alterparam npe1 = 1
 reset
+* The idle ripple sources are parked past the run after every reset,
+* because their corners every 0.5 to 1 ns cost a third of the time points.
+alter @vphase0[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
+alter @vphase1[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
+alter @vphase2[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
+alter @vphase3[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
 tran 0.5n 920n 0 0.5n
 rusage time
 wrdata cg_1pe.dat v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.sh) v(xdut.hold) v(out) i(vsupply) i(v.xdut.xseq.vgates)
 
 alterparam npe1 = 3
 reset
+alter @vphase0[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
+alter @vphase1[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
+alter @vphase2[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
+alter @vphase3[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
 tran 0.5n 920n 0 0.5n
 rusage time
 wrdata cg_3pe.dat v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.sh) v(xdut.hold) v(out) i(vsupply) i(v.xdut.xseq.vgates)
