@@ -413,6 +413,73 @@ stays within 5 mV from 8.0 µs after the supply ramp starts at ss_cold
 (7.0 µs before), still inside the 11 µs for which the powerup bench
 holds rst_n low.
 
+4.13 Trigger moved by a cheaper step control
+--------------------------------------------
+
+The runs with the sequencer's gates as transistors used chgtol=1e-16
+(note 4.7), at 6.3 to 6.6 CPU-minutes a microsecond of channel at tt. A
+first probe of a cheaper step control moved the 1 p.e. trigger by 6.5 ns.
+Its settings were not kept, and the 6.5 ns was not repeated. The trigger
+is a sensitive reading, because the 1 p.e. pulse passes vth at 0.33 mV/ns
+and trig rises 42 ns later, so 0.1 ns is about 30 µV at the shaper.
+
+The channel_gates deck was run to 400 ns with trig, the shaper and
+preamplifier outputs, vth, the discriminator's internal nodes and the
+sequencer's state nets saved, under several step controls, and compared
+with the chgtol=1e-16 run. vth agreed to 1 µV in every run, and the
+discriminator's first stage followed the shaper to about 10 µV, so
+neither the threshold nor the discriminator's high-impedance nodes moved
+the trigger. Two numerical effects did.
+
+ngspice's EXP source sets no breakpoint, so the 0.14 ns rise of the SiPM
+pulse can fall inside one step, and the trapezoidal rule then delivers the
+wrong charge. With a 5 ns maximum step and the ripple sources parked, one
+step ran from 219.74 to 221.36 ns, the 1 p.e. pulse came out 0.2 mV low at
+the shaper and trig rose 0.83 ns late. A breakpoint at the pulse start
+brought the shaper back to within 0.02 mV and trig to within 0.05 ns. The
+chgtol=1e-16 run resolved the rise only because the fixture's idle ripple
+sources have corners every 0.5 to 1 ns of each clock period, one of them
+at 220 ns.
+
+trig rises in 0.4 ns, and its time is interpolated between time points.
+chgtol does not shorten the step there, because trig's 90 fF carries far
+more than a femtocoulomb. With a 1 ns maximum step two steps spanned the
+edge and the reading moved by 0.31 ns, while the shaper and the
+discriminator's first stage agreed to 10 µV. trtol=1 brought the steps
+across the edge to 30 to 90 ps and the reading back to within 0.02 ns.
+Both effects grow with the step across the event.
+
+Both benches now run trtol=2 with the default chgtol, a breakpoint source
+with corners at 2.5, 2.7, 7.5 and 7.7 ns of every clock period (the middle
+of each clock edge), one at the pulse start, and the ripple sources parked
+past the run after every reset. Most steps at the edges are 20 to 70 ps. In
+920 ns runs with the state nets saved, every state and counter bit matched
+the chgtol=1e-16 run in all 92 cycles and every edge came within 36 ps.
+trtol=1 kept every edge within 12 ps but took 64% of the iterations of
+chgtol=1e-16, against 56% for trtol=2. The table compares the two settings
+at tt.
+
+=========================  ===============  ===============
+Figure                     chgtol=1e-16     trtol=2
+=========================  ===============  ===============
+1 p.e. hold delay          307.401 ns       307.403 ns
+3 p.e. hold delay          309.108 ns       309.117 ns
+Valid delay                200.214 ns       200.211 ns
+Gain                       40.418 mV/p.e.   40.418 mV/p.e.
+Pedestal                   250.353 mV       250.353 mV
+1 p.e. peak error          0.9687 mV        0.9687 mV
+HOLD (power)               2500.24 ns       2500.23 ns
+RESET (power)              159.758 ns       159.764 ns
+Channel power              5.4132 mW        5.4144 mW
+Sequencer power (power)    0.0636 mW        0.0648 mW
+channel_gates CPU time     699 s            378 s
+power CPU time             1308 s           761 s
+=========================  ===============  ===============
+
+The held 1 and 3 p.e. values agree to 1 µV, and the edges of trig,
+charge, clear and valid to 12 ps. The sequencer's own power, which no row
+judges, came out 2% higher.
+
 5. Model and logic benches
 ==========================
 
