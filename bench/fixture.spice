@@ -43,12 +43,14 @@
 * ---------------------------------------------------------------- supply
 * The ripple is a 100 MHz trapezoid with 1 ns edges in series with the
 * supply, so vdd_dc keeps the corner's own value for the measurements.
-* Each of the four gates switches on one phase, 2.5 ns apart.
+* Each of the four gates switches on one phase, 2.5 ns apart. A phase
+* starts at its gate's time, a whole number of clock periods, because its
+* corners cost time points in every run, ripple or not.
 Vsupply  vdd_dc  0       PWL(0 {vdd*ramp_from} {ramp_time} {vdd})
-Vphase0  phase0  0       PULSE(-0.5 0.5 0    1n 1n 4n 10n)
-Vphase1  phase1  0       PULSE(-0.5 0.5 2.5n 1n 1n 4n 10n)
-Vphase2  phase2  0       PULSE(-0.5 0.5 5n   1n 1n 4n 10n)
-Vphase3  phase3  0       PULSE(-0.5 0.5 7.5n 1n 1n 4n 10n)
+Vphase0  phase0  0       PULSE(-0.5 0.5 {ripple1}      1n 1n 4n 10n)
+Vphase1  phase1  0       PULSE(-0.5 0.5 {ripple2+2.5n} 1n 1n 4n 10n)
+Vphase2  phase2  0       PULSE(-0.5 0.5 {ripple3+5n}   1n 1n 4n 10n)
+Vphase3  phase3  0       PULSE(-0.5 0.5 {ripple4+7.5n} 1n 1n 4n 10n)
 Vgate0   gate0   0       PWL(0 0 {ripple1} 0 {ripple1+1n} 1 {ripple2} 1 {ripple2+1n} 0)
 Vgate1   gate1   0       PWL(0 0 {ripple2} 0 {ripple2+1n} 1 {ripple3} 1 {ripple3+1n} 0)
 Vgate2   gate2   0       PWL(0 0 {ripple3} 0 {ripple3+1n} 1 {ripple4} 1 {ripple4+1n} 0)

@@ -187,9 +187,11 @@ XMinv2p  overload_b overload   vdd        vdd  sky130_fd_pr__pfet_01v8     w=0.8
 XMinv2n  overload_b overload   vss        vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
 XMpass   in         overload   clamp_gate vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMdrop   clamp_gate overload_b vss        vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
-* 40 um carries the 0.35 mA that the amplifier's output can sink with
-* its input pair unbalanced; more only loads fb.
-XMclamp  in         clamp_gate fb         vss  sky130_fd_pr__nfet_01v8_lvt w=40   l=0.5  nf=4 ad=11.6  as=11.6  pd=81.2   ps=81.2
+* 10 um, so that in - fb reaches the latch's opening level only once the
+* detector's current has nearly gone. At 40 um the latch opened 0.65 us
+* after 100 times full scale at ss_cold, the rest of the pulse then came
+* through as a second pulse of several p.e., and trig fired again.
+XMclamp  in         clamp_gate fb         vss  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5  ad=2.9   as=2.9   pd=20.58  ps=20.58
 
 * ---------------------------------------------------------------- wiring
 Cwin    in    vss   50f
