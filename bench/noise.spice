@@ -61,6 +61,7 @@ meas tran vpeak max v(so) from=50n to=450n
 meas tran obase avg v(bo) from=20n to=48n
 meas tran opeak max v(bo) from=50n to=450n
 let peak_1pe_mv = (vpeak - vbase)*1000
+set peak_high_mv = "$&peak_1pe_mv"
 let snr_1pe = peak_1pe_mv*1000/noise2.noise_rms_uv
 let noise_rms_uv = noise2.noise_rms_uv
 let peak_out_1pe_mv = (opeak - obase)*1000
@@ -91,5 +92,18 @@ foreach low 0 1
     echo "peaking_ns = $&peaking"
   end
 end
+
+* ---------------------------------------------------------------- nominal range ratio
+* 8 p.e. in the low range against the 1 p.e. above, without mismatch
+alterparam rng = 1
+alterparam npe = 8
+alterparam qimp = 0
+reset
+save so
+tran 0.2n 450n
+meas tran low_base avg v(so) from=20n to=48n
+meas tran low_peak max v(so) from=50n to=450n
+let ratio_nominal = $peak_high_mv/((low_peak - low_base)*1000/8)
+echo "ratio_nominal = $&ratio_nominal"
 .endc
 .end
