@@ -684,3 +684,35 @@ the resistor heads, so the sinks carried 1.40 mA against the pair's
 two large currents, was gone. The reference resistor is now sized from
 the sinks' measured resistance times the width ratio, which gives
 1.64 mA a sink and 0.21 mA a branch at tt.
+
+6.6 Start-up too slow at ss_cold with vcm raised
+------------------------------------------------
+
+With vcm at 0.85 V the powerup bench failed at ss_cold: 10 µs after the
+supply ramp the preamplifier output was 27 mV from its operating point,
+the threshold was sampled on a moving baseline, and the first 1 p.e.
+pulse fired no trigger. The saved nets showed vcm still 38 mV low when
+rst_n rose, and the output 0.18 V above the input while rst_n was low.
+Both switches that act while rst_n is low had lost their drive: the
+NMOS bypass of the vcm filter sees only 0.77 V of gate drive at 1.62 V,
+and the preamplifier's reset gate passed the 6.7 µA that charges its
+370 pF input behind vcm through about 50 kΩ. The vcm bypass is now a
+transmission gate with an lvt PMOS half and its own dummy, and the
+reset gate's PMOS is an lvt device. At ss_cold the three nodes now settle
+within 0.62 mV, 7.1 µs after the ramp starts, and the first event is
+held within 0.076 mV of a later one.
+
+6.7 Overload clamp that released too early
+------------------------------------------
+
+With the overload section moved into the new preamplifier, the 1 p.e.
+pulse 5 µs after 100 times full scale opened no window at ss_cold. trig
+fell 0.67 µs after the overload and rose again 0.12 µs later. The saved
+nets showed the latch opening while the SiPM still delivered about
+9 µA, so the rest of the pulse, about 8 p.e., reached the shaper as a
+second pulse, whose trigger opened a 2550 ns window that was still in
+HOLD when the 1 p.e. pulse came. The clamp is now 10 µm wide instead of
+40 µm, so that in − fb falls to the latch's opening level only once the
+detector's current has nearly gone. The overload rows are met at tt,
+ss_cold and ff_hot.
+

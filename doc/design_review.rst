@@ -172,7 +172,9 @@ sequencer's gate netlist in Icarus with kit cells on its ports.
      - high
      - The whole-channel benches co-simulate the gate netlist. The two
        runs of the gates as transistors set chgtol=1e-16 with KLU, which
-       counted every cycle of a saved 560 ns run right.
+       counted every cycle of a saved 560 ns run right. They now use
+       trtol=2 with a breakpoint in the middle of every clock edge
+       (design note 4.16), at about half the CPU time.
      - hold_edge_delay, valid_delay, hold_length and reset_length rows on
        the channel bench at every corner, and the gates_* rows at tt. Met:
        hold edge 304.2 to 309.7 ns, valid 200.07 to 200.14 ns, HOLD 2500.02 to 2500.06 ns, RESET 159.95 to 159.98 ns.

@@ -83,12 +83,17 @@ XMsbn   startb     start vss  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=
 * its noise gain of about 80, so they are kept narrow. At 15 kOhm (0.7 V
 * from a 1.62 V gate) each adds half the ladder's 30 kOhm to the start-up.
 XMbcm   tapcm      start vcm  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* At 0.85 V from a 1.62 V gate the NMOS alone was near 60 kOhm at ss_cold,
+* and vcm was still 38 mV low when rst_n rose, so an lvt PMOS completes a
+* transmission gate. Its channel charge has the opposite sign.
+XMbcmp  tapcm      startb vcm vdd  sky130_fd_pr__pfet_01v8_lvt w=1   l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbsh   tapsh      start vsh  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Dummies on the filter side, driven by startb, take back that charge.
 * They are a little over half size, because the tap side is a high
 * impedance and most of the channel charge leaves toward the filter.
 XMdcm   vcm        startb vcm vss  sky130_fd_pr__nfet_01v8     w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMdcmp  vcm        start vcm  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.6  l=0.35 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMdsh   vsh        startb vsh vss  sky130_fd_pr__nfet_01v8     w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * ---------------------------------------------------------------- wiring

@@ -142,8 +142,10 @@ XMrd_n  gsw   rangeb vss  vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.2
 * While rst_n is low the output is shorted to the input, so the amplifier
 * charges the detector's 320 pF to vcm itself. Through Rf alone that takes
 * about 25 us, with the output at the rail. A transmission gate, because
-* an NMOS alone barely conducts at 0.7 V from 1.62 V at ss_cold. Released,
-* each gate sits 0.4 V or more beyond both terminals.
+* an NMOS alone barely conducts at 0.85 V from 1.62 V at ss_cold. Its PMOS
+* is an lvt device, because a standard one there left the 370 pF input to
+* follow vcm through about 50 kOhm. Released, each gate sits 0.4 V or more
+* beyond both terminals.
 * rst_n comes through 50 kOhm and 2 pF (0.1 us) and two inverters, so
 * the 20 ns reset pulses that end an event never close the gate. Closed
 * late in an event's tail, it would dump Cf's charge into the shaper.
@@ -154,11 +156,11 @@ XMst_n  start start_rc vss vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1
 XMsb_p  startb start vdd  vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26   ps=2.26
 XMsb_n  startb start vss  vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42   ps=1.42
 XMrst_n in    start  fb  vss   sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XMrst_p in    startb fb  vdd   sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMrst_p in    startb fb  vdd   sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16  as=1.16  pd=8.58   ps=8.58
 * Half-size dummies on the input, driven by the opposite phase, take back
 * the channel and overlap charge that each device leaves there as it opens.
 XMdum_n in    startb in   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58   ps=2.58
-XMdum_p in    start  in   vdd   sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMdum_p in    start  in   vdd   sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * ---------------------------------------------------------------- overload recovery
 * Past full scale the output sits at its floor and only Rf drains the
