@@ -716,3 +716,18 @@ HOLD when the 1 p.e. pulse came. The clamp is now 10 µm wide instead of
 detector's current has nearly gone. The overload rows are met at tt,
 ss_cold and ff_hot.
 
+6.8 Shaper pair in triode at a crossing
+---------------------------------------
+
+make crossings gave a least Vds − Vdsat of −34 mV at fs, 70 °C and
+1.62 V, in the shaper's input pair. With slow PMOS and fast NMOS the
+lvt pair's Vsg fell to 0.34 V while its NMOS load diodes stayed at
+0.63 V, so the pair's drains sat above its sources less its Vdsat. Tying
+the pair's bodies to vdd raised the sources by about 0.1 V, but the
+ripple bench then gave a pedestal shift of 10.4 mV at tt, against
+2.4 mV, because the pair's bulks carried the supply ripple. The loads
+are now three times as wide (45/0.5 µm) in weak inversion, with the
+output device scaled with them, which lowers their diodes by 70 mV.
+The crossing now gives 21 mV, the shaper's margin is 149 mV or more at
+the four corners, and the SNR and peaking time move by under 1%.
+
