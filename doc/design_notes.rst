@@ -722,12 +722,14 @@ ss_cold and ff_hot.
 make crossings gave a least Vds − Vdsat of −34 mV at fs, 70 °C and
 1.62 V, in the shaper's input pair. With slow PMOS and fast NMOS the
 lvt pair's Vsg fell to 0.34 V while its NMOS load diodes stayed at
-0.63 V, so the pair's drains sat above its sources less its Vdsat. Tying
-the pair's bodies to vdd raised the sources by about 0.1 V, but the
-ripple bench then gave a pedestal shift of 10.4 mV at tt, against
-2.4 mV, because the pair's bulks carried the supply ripple. The loads
-are now three times as wide (45/0.5 µm) in weak inversion, with the
-output device scaled with them, which lowers their diodes by 70 mV.
-The crossing now gives 21 mV, the shaper's margin is 149 mV or more at
-the four corners, and the SNR and peaking time move by under 1%.
-
+0.63 V, so the pair's drains sat above its sources less its Vdsat. Two
+fixes were tried and dropped. Tying the pair's bodies to vdd raised the
+sources by about 0.1 V, but the ripple bench then gave a pedestal shift
+of 10.4 mV at tt, against 2.4 mV, because the pair's bulks carried the
+supply ripple. Loads two and three times as wide, with the output device
+scaled with them, gave the crossing 11 and 21 mV of margin, but in the
+final run the ripple bench counted one false trigger at tt: trig fell on
+the 12.5 p.e. tail in ARMED, rose again 1.2 ns later and fell 0.8 ns
+after that, with the shaper output 7 mV under vth. The cause of that
+glitch was not traced, so the loads stay at 15/0.5 µm, and the crossing
+stands open in signoff/pending.

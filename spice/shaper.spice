@@ -15,21 +15,20 @@ XCpb    vdd   pb                sky130_fd_pr__cap_mim_m3_1  w=10   l=10
 
 * ---------------------------------------------------------------- input stage
 * 115 uA tail. The lvt loads are wide for a low Vgs, so the pair keeps
-* its Vsd at a 0.45 V input with slow PMOS and fast NMOS at 70 C and
-* 1.62 V, where the loads' diodes sat too high. Tying the pair's bodies to
-* vdd instead lifted its sources but let 100 mV of supply ripple shift the
-* held pedestal by 10 mV.
+* its Vsd at a 0.45 V input at ff_hot, where the loads' diodes sat too
+* high. With slow PMOS and fast NMOS at 70 C and 1.62 V it is still just
+* in triode.
 XMtail  tail  pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=24    l=1            ad=6.96   as=6.96   pd=48.58   ps=48.58
 XM1     n1    sum   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=60    l=0.5   nf=2   ad=17.4   as=17.4   pd=121.16  ps=121.16
 XM2     n2    vsh   tail  tail  sky130_fd_pr__pfet_01v8_lvt w=60    l=0.5   nf=2   ad=17.4   as=17.4   pd=121.16  ps=121.16
-XM3     n1    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=45    l=0.5   nf=3   ad=13.05  as=13.05  pd=91.74   ps=91.74
-XM4     n2    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=45    l=0.5   nf=3   ad=13.05  as=13.05  pd=91.74   ps=91.74
+XM3     n1    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=15    l=0.5          ad=4.35   as=4.35   pd=30.58   ps=30.58
+XM4     n2    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=15    l=0.5          ad=4.35   as=4.35   pd=30.58   ps=30.58
 
 * ---------------------------------------------------------------- output stage
 * The loop's noise gain is Cd/Cf2, about 12, so the Miller amplifier is
 * made fast (a gain-bandwidth near 450 MHz) to add little to the 24 ns
 * poles, and its phase margin stays wide.
-XM5     out   n2    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=360   l=0.5   nf=12  ad=104.4  as=104.4  pd=726.96  ps=726.96
+XM5     out   n2    vss   vss   sky130_fd_pr__nfet_01v8_lvt w=120   l=0.5   nf=4   ad=34.8   as=34.8   pd=242.32  ps=242.32
 XM6     out   pb    vdd   vdd   sky130_fd_pr__pfet_01v8     w=96    l=1     nf=4   ad=27.84  as=27.84  pd=194.32  ps=194.32
 XCc     n2    cz                sky130_fd_pr__cap_mim_m3_1  w=11.2 l=11.2
 XRz     cz    out   vss         sky130_fd_pr__res_high_po   w=1    l=1
