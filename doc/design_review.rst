@@ -342,7 +342,8 @@ the next pieces of work, and each stands open in signoff/pending.
      - medium
      - Wide lvt loads for a low diode voltage.
      - headroom bench: the shaper's least margin is 77 mV or more at
-       every corner.
+       every corner. At the crossing of fs, 70 °C and 1.62 V the pair is
+       still 34 mV into triode, listed in signoff/pending.
    * - T7
      - After 250 p.e. trig stayed high 8 µs.
      - medium
