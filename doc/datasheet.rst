@@ -7,9 +7,10 @@ shipeak datasheet
 
 shipeak is one SiPM read-out channel in SKY130 that holds the largest
 charge pulse of a gated window for the chip's ADC. A charge-sensitive
-preamplifier integrates the SiPM current, a shaper that cancels the
-preamplifier's and the SiPM's decays forms a pulse whose height is
-proportional to the charge, and a gated peak detector keeps its maximum. The discriminator opens the window, the
+preamplifier integrates the SiPM current, a CR-RC shaper of about 50 ns
+peaking time that cancels the preamplifier's decay forms a pulse whose
+height is proportional to the charge, and a gated peak detector keeps
+its maximum. The discriminator opens the window, the
 sequencer closes it with the hold edge after a programmed delay, and the
 output buffer drives the ADC's 2 pF sample capacitor. After the hold the
 sequencer resets the detector and re-arms the channel. The technique
@@ -33,7 +34,7 @@ The ports of the subcircuit `shipeak` are listed below in their order.
 Port            Direction Description
 =============== ========= ====================================================
 vdd, vss        supply    1.62 to 1.98 V
-in              input     SiPM anode, DC level 0.70 V, positive charge
+in              input     SiPM anode, DC level 0.85 V, positive charge
 ibias           input     10 µA sunk by the chip's bias generator
 vref            input     1.20 V reference, source impedance up to 1 kΩ
 vth             input     discriminator threshold, absolute
@@ -99,42 +100,55 @@ their mismatch averages.
 ----------
 
 The shaper's input network cancels the preamplifier's 500 ns decay, and
-its feedback is a T whose zero at 176 ns cancels the SiPM's 150 ns decay,
-with poles at 49, 110 and 110 ns. The 1 p.e. pulse peaks about 216 ns
-after the charge arrives at tt. The zero is set above 150 ns, so that the
-residual tail is spread over the corners of the resistors and
-capacitors.
+its feedback of 328 kΩ and 73 fF gives the second pole, so the chain is
+a CR-RC of 24 ns a pole behind the preamplifier's 31 ns rise. A charge
+delivered in under 1 ns peaks 51.2 ns later at tt (40.8 to 57.9 ns over the
+corners) in the high range and 51.1 ns later in the low range (noise
+bench, peaking_ns and peaking_low_ns). The SiPM's 150 ns decay is left
+uncancelled, because a zero on it lifts the preamplifier's white noise
+several times, so a 1 p.e. SiPM pulse peaks about 118 ns after it
+starts.
 
-3.5 Dead time
--------------
+3.5 Dead time and overloads
+---------------------------
 
-After a full-scale pulse (12.5 p.e.) trig stays high for 720 to 793 ns at the
-three corners (deadtime bench). A pulse arriving while trig is still high
-opens no window, because the window flip-flop is clocked by trig's rising
-edge. A 1 p.e. pulse arriving 20 ns after trig falls on such a tail is
-held like a lone one (release_error row).
+After a full-scale pulse (12.5 p.e.) trig stays high for 662 to 772 ns
+over the four corners (deadtime bench), because it releases once the
+SiPM's tail has fallen below vth less the discriminator's hysteresis. A
+pulse arriving while trig is still high opens no window, because the
+window flip-flop is clocked by trig's rising edge. A 1 p.e. pulse
+arriving 20 ns after trig falls on such a tail is held like a lone one
+(release_error row).
 
 Past full scale the preamplifier's recovery section closes a diode from
-its input to its output once the output is 0.50 to 0.55 V below rest,
-and opens it at 0.39 to 0.45 V, so the overload's charge leaves through
-the amplifier instead of waiting on the detector's capacitance. The
-recovery times after 125 and 1250 p.e. in the high range (10 and 100
-times full scale) are listed below, from the overload bench. The
-preamplifier's return is to within 5 mV of its rest level. Overloads of
-the low range were not run.
+its input to its output once the output is about 0.5 V below rest, and
+opens it once the detector's current has nearly gone, so the overload's
+charge leaves through the amplifier instead of waiting on the detector's
+capacitance. The recovery times after 10 and 100 times full scale in
+each range (125 and 1250 p.e. high, 1000 and 10000 p.e. low) are listed
+below, from the recovery bench, which runs the front end alone. The
+preamplifier's return is its last time 5 mV or more from rest.
 
-=================================== ======== ======== ========
-Recovery (µs)                       tt       ss_cold  ff_hot
-=================================== ======== ======== ========
-trig release, 10 times full scale   1.44     1.65     1.33
-trig release, 100 times full scale  1.87     2.11     1.78
-Preamplifier back, 10 times         3.55     4.21     3.03
-Preamplifier back, 100 times        3.86     4.53     3.38
-=================================== ======== ======== ========
+=================================== ======== ======== ======== ========
+Recovery (µs)                       tt       ss_cold  ff_hot   sf_cold
+=================================== ======== ======== ======== ========
+trig release, high, 10 times        1.29     1.55     1.19     1.03
+trig release, high, 100 times       1.90     2.01     1.70     1.41
+trig release, low, 10 times         1.27     1.44     1.15     1.02
+trig release, low, 100 times        2.10     2.44     1.96     1.71
+Preamplifier back, high, 10 times   3.33     4.15     2.71     2.51
+Preamplifier back, high, 100 times  3.98     4.66     3.26     2.94
+Preamplifier back, low, 10 times    3.40     4.12     2.76     2.59
+Preamplifier back, low, 100 times   4.59     5.23     9.96     3.67
+=================================== ======== ======== ======== ========
 
-A 1 p.e. pulse 2 µs after 10 times full scale, 5 µs after 100 times, or
-20 ns after trig falls after 10 times, at hold codes 30 and 255, is held
-like a lone one (rows in section 4.1).
+After 100 times the low range's full scale the preamplifier stays a
+few millivolts from rest for several microseconds at ff_hot, because
+the overload moves vcm, which returns with its filter. In the whole
+channel (overload bench, high range, hold codes 30 and 255) a 1 p.e.
+pulse 2 µs after 10 times full scale, 5 µs after 100 times, or 20 ns
+after trig falls after 10 times, is held like a lone one (rows in
+section 4.1).
 
 3.6 Start-up
 ------------
@@ -147,17 +161,18 @@ start-up path opens 70 ns after rst_n rises and ignores pulses shorter
 than about 60 ns. rst_n must stay low for 10 µs after the supply is up,
 because the preamplifier's bias node, loaded by its folding sinks'
 gates, takes 4.5 µs at ss_cold. With that, the preamplifier output, the
-shaper baseline and the held pedestal settle within 0.8 mV of their
-operating points at ss_cold and within 0.02 mV at the other corners
-(powerup bench, 1 µs ramp). The bypass switches and
+shaper baseline and the held pedestal settle within 0.62 mV of their
+operating points at ss_cold and within 0.002 mV at the other corners
+(powerup bench, 1 µs ramp). The vcm bypass and the preamplifier's reset
+gate have lvt PMOS halves, which keep their drive at 0.85 V from a
+1.62 V supply. The bypass switches and
 the preamplifier's gate carry charge-balancing dummies, so the shaper
 output moves by less than 0.5 mV when the start-up path opens.
 
-With a 100 µs ramp (make powerup-slow, run once on the final netlist),
-the three nodes settle within 10 µV of their operating points and stay
-within 5 mV from 98.9 to 100.4 µs on, at or just after the end of the
-ramp, and the first event reads within 0.031 mV of a later one, at
-every corner.
+make powerup-slow, with a 100 µs ramp, was last run on the earlier
+front end (vcm 0.70 V), where the three nodes settled within 10 µV and
+the first event read within 0.031 mV of a later one. It was not rerun
+on the present netlist.
 
 3.7 Real-number model
 ---------------------
@@ -166,8 +181,8 @@ model/shipeak.sv is the channel as real-valued SystemVerilog, with the
 sequencer's RTL inside it. It advances in 1 ns steps. The SiPM current
 i(t) of each avalanche (160 fC per p.e., 150 ns decay) passes through
 the preamplifier and shaper as the transimpedance k·Rf followed by two
-real poles at τ, the chain that remains after both pole-zero
-cancellations. τ is solved so that one p.e. peaks at the measured
+real poles at τ, the chain that remains after the preamplifier's
+pole-zero cancellation. τ is solved so that one p.e. peaks at the measured
 peaking time, and k·Rf so that it peaks at the measured gain. White
 Gaussian noise drives the same two poles, scaled so that the shaper
 output carries the rms noise of the .noise run. The discriminator
@@ -210,49 +225,69 @@ loads, S is the schematics alone, and M the real-number model. The
 whole-channel benches co-simulate the sequencer's gate netlist in
 Icarus, except power and channel_gates, which run it as transistors at
 tt. The corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C, slow
-resistors and capacitors) and ff_hot (1.98 V, 70 °C, fast resistors and
-capacitors). A dash marks a bench that is run at tt only.
+resistors and capacitors), ff_hot (1.98 V, 70 °C, fast resistors and
+capacitors) and sf_cold (slow NMOS, fast PMOS, 1.98 V, 0 °C, fast
+resistors and capacitors). A dash marks a bench that is not run at that
+corner. The detector's phase margin at sf_cold is under its limit and
+stands open for the detector's redesign (section 4.6).
 
-=============================== ============= ======== ======== ======== ========== =======
-Characteristic                  Limit         tt       ss_cold  ff_hot   Bench      Netlist
-=============================== ============= ======== ======== ======== ========== =======
-Gain, high range (mV/p.e.)      36 to 44 (tt) 40.44    40.35    39.16    channel    X
-Pedestal (mV)                   200 to 300    250.3    250.0    251.9    channel    X
-INL, high range (%FS)           1             0.47     0.33     0.80     inl_high   X
-INL, low range (%FS)            1             0.083    0.056    0.14     inl_low    X
-Range ratio, mean of 30         7.52 to 8.48  7.855    7.871    7.813    ratio      X
-1 p.e. peak over rms noise      15            23.7     29.3     18.3     noise      X
-Pile-up error (p.e.)            0.1           0.0061   0.0070   0.0087   pileup     X
-Droop over 2.5 µs (mV)          2             0.056    0.080    0.047    droop      X
-Pedestal shift, ripple (mV)     10            2.51     2.96     2.27     ripple     X
-Power (mW)                      10 (tt)       5.41     \-       \-       power      X
-1 p.e. peak error (mV)          2             0.97     0.77     1.05     channel    X
-Hold edge at code 30 (ns)       300 to 312    308.5    309.7    304.2    channel    X
-Hold edge to valid (ns)         199 to 202    200.07   200.14   200.07   channel    X
-HOLD (ns)                       2499 to 2502  2500.02  2500.06  2500.02  channel    X
-RESET after HOLD (ns)           159 to 162    159.98   159.95   159.97   channel    X
-trig release after 12.5 p.e.    850           750      803      738      deadtime   X
-CSA phase margin, high (°)      45            88.4     88.2     88.6     stability  X
-CSA phase margin, low (°)       45            85.9     85.9     85.8     stability  X
-Shaper phase margin (°)         45            101.6    101.7    105.0    stability  X
-Detector phase margin (°)       45            48.7     60.2     57.3     stability  X
-Buffer phase margin, 2 pF (°)   45            95.9     99.3     92.1     stability  X
-Model against channel (mV)      15            4.35     2.43     6.91     model      M, X
-=============================== ============= ======== ======== ======== ========== =======
+=============================== ============= ======== ======== ======== ======== ========== =======
+Characteristic                  Limit         tt       ss_cold  ff_hot   sf_cold  Bench      Netlist
+=============================== ============= ======== ======== ======== ======== ========== =======
+Gain, high range (mV/p.e.)      36 to 44 (tt) 39.84    41.11    37.46    35.99    channel    X
+Pedestal (mV)                   200 to 300    243.3    243.2    243.2    243.8    channel    X
+INL, high range (%FS)           1             0.072    0.066    0.112    0.026    inl_high   X
+INL, low range (%FS)            1             0.018    0.140    0.039    0.030    inl_low    X
+Range ratio, nominal            7.52 to 8.48  7.743    7.765    7.689    7.736    noise      X
+1 p.e. peak over rms noise      15            23.8     30.8     17.6     19.8     noise      X
+Peaking time, high (ns)         40 to 60 (tt) 51.2     57.9     46.3     40.8     noise      X
+Peaking time, low (ns)          none          51.1     53.2     46.7     40.9     noise      X
+Least saturation margin (mV)    0             66.6     24.2     27.0     77.2     headroom   X
+Pile-up error (p.e.)            0.1           0.0239   0.0261   0.0213   0.0227   pileup     X
+Droop over 2.5 µs (mV)          2             0.034    0.034    0.038    0.024    droop      X
+Pedestal shift, ripple (mV)     10            2.35     2.92     2.19     3.11     ripple     X
+Power (mW)                      10 (tt)       8.03     \-       \-       \-       power      X
+1 p.e. peak error (mV)          2             1.03     0.77     1.21     1.02     channel    X
+Hold edge at code 30 (ns)       300 to 312    311.2    307.7    308.9    309.9    channel    X
+Hold edge to valid (ns)         199 to 202    200.06   200.14   200.07   200.08   channel    X
+HOLD (ns)                       2499 to 2502  2500.02  2500.06  2500.03  2500.03  channel    X
+RESET after HOLD (ns)           159 to 162    159.98   159.95   159.97   159.97   channel    X
+trig release after 12.5 p.e.    850           719      772      685      662      deadtime   X
+CSA phase margin, high (°)      45            90.2     89.2     90.5     90.5     stability  X
+CSA phase margin, low (°)       45            85.3     84.2     85.8     85.5     stability  X
+Shaper phase margin (°)         45            90.8     91.2     94.0     89.0     stability  X
+Detector phase margin (°)       45            48.7     60.2     57.3     38.9     stability  X
+Buffer phase margin, 2 pF (°)   45            95.9     99.3     92.1     91.8     stability  X
+Model against channel (mV)      15            0.96     0.63     1.27     \-       model      M, X
+=============================== ============= ======== ======== ======== ======== ========== =======
 
 The 1 p.e. peak over noise is taken at the shaper output, the node the
 detector copies, against the rms of a .noise run of the bias block,
-preamplifier and shaper with the detector and buffer as their loads.
-It is an estimate, because ngspice's devices are silent in a transient.
-The same run gives the noise at out with the detector tracking:
-1646 µV rms at tt and 2056 µV at ff_hot, against 1701 and 2103 µV at
-the shaper output, for a 1 p.e. peak over noise at out of 24.4 and 18.8.
-The detector and the buffer add no noise of their own that shows,
-because their loops (about 30 MHz) cut the shaper's noise above
-100 MHz. Every whole-channel figure is read from the held output 5 ns
-after valid rises. The trig release time is the dead time after a
-full-scale pulse (section 3.5). The noise density at the shaper output,
-from the .noise run of the model bench at tt, is shown below.
+preamplifier and shaper with the detector and buffer as their loads,
+1 kHz to 1 GHz. It is an estimate, because ngspice's devices are silent
+in a transient. The noise at out with the detector tracking is
+1528 µV rms at tt and 1902 µV at ff_hot, against 1669 and 2107 µV at the
+shaper output, for a 1 p.e. peak over noise at out of 25.9 and 19.5. The
+five largest shares of the output noise power, from the same run's
+device summary, are listed below.
+
+::
+
+   tt       xcsa.xm2 24.2%, xcsa.xm1 14.0%, xsh.xrs 6.9%, xcsa.xmsink1 5.4%, xcsa.xmsink2 4.8%
+   ss_cold  xcsa.xm2 23.6%, xcsa.xm1 14.6%, xsh.xrs 8.9%, xcsa.xmtop1 4.6%, xcsa.xmtop2 4.5%
+   ff_hot   xcsa.xm2 24.4%, xcsa.xm1 13.1%, xcsa.xmsink1 7.1%, xcsa.xmsink2 5.5%, xsh.xrs 5.3%
+   sf_cold  xcsa.xm2 25.1%, xcsa.xm1 13.4%, xcsa.xmsink1 6.2%, xsh.xrs 6.1%, xcsa.xmsink2 5.6%
+
+The input pair (xcsa.xm1, xcsa.xm2) carries the largest share at every
+corner. The peaking time is taken from a charge delivered in under
+1 ns, 1 p.e. in the high range and 8 p.e. in the low. The least
+saturation margin is the smallest Vds − Vdsat over the signal path of
+the preamplifier and shaper during a full-scale pulse in both ranges
+(12.5 and 100 p.e.). Every whole-channel figure is read from the held
+output 5 ns after valid rises. The trig release time is the dead time
+after a full-scale pulse (section 3.5). The noise density at the
+shaper output, from the .noise run of the model bench at tt, is shown
+below.
 
 .. image:: figures/noise_tt.png
 
@@ -260,34 +295,38 @@ from the .noise run of the model bench at tt, is shown below.
 ----------------------------------------
 
 The rows below judge mismatch, start-up and the second events. Mismatch
-is taken over 30 fixed-seed samples at each corner. The range ratio's
-mean ± 3σ spans 7.80 to 7.89 over the corners, and the trip offset's
-mean − 3σ and the release's stay above −0.3 and −13.4 mV. Start-up
+is taken over 30 fixed-seed samples at each corner. The overload rows
+run at tt, ss_cold and ff_hot, and the recovery rows of the low range
+at every corner. Start-up
 settling is the worst of the preamplifier output, the shaper baseline
 and the held pedestal.
 
-=============================== ============= ======== ======== ======== ================= =======
-Characteristic                  Limit         tt       ss_cold  ff_hot   Bench             Netlist
-=============================== ============= ======== ======== ======== ================= =======
-Hysteresis, smallest (mV)       10            12.75    12.25    14.25    disc_mismatch     S
-Trip offset, mean + 3σ (mV)     20            15.2     14.2     16.6     disc_mismatch     S
-Pedestal, mean − 3σ (mV)        200           214.0    213.6    214.9    pedestal_mismatch X
-Pedestal, mean + 3σ (mV)        300           286.1    286.0    289.3    pedestal_mismatch X
-Start-up settling (mV)          5             0.016    0.80     0.0015   powerup           X
-First event after start (mV)    2             0.0032   0.015    0.00016  powerup           X
-1 p.e. after re-arm (mV)        2             0.00008  0.00007  0.00064  rearm             X
-1 p.e. 900 ns behind (mV)       2             0.00091  0.00069  0.0014   rearm             X
-1 p.e. 20 ns after release (mV) 2             0.0029   0.0014   0.025    rearm             X
-1 p.e. 2 µs after 10× (mV)      2             0.022    0.022    0.048    overload          X
-1 p.e. 5 µs after 100× (mV)     2             0.20     0.21     0.27     overload          X
-1 p.e. on release, 10× (mV)     2             0.051    0.036    0.11     overload          X
-=============================== ============= ======== ======== ======== ================= =======
+=============================== ============= ======== ======== ======== ======== ================= =======
+Characteristic                  Limit         tt       ss_cold  ff_hot   sf_cold  Bench             Netlist
+=============================== ============= ======== ======== ======== ======== ================= =======
+Range ratio, mean − 3σ          7.52          7.724    \-       \-       \-       ratio             X
+Range ratio, mean + 3σ          8.48          7.767    \-       \-       \-       ratio             X
+Hysteresis, smallest (mV)       10            12.25    \-       \-       \-       disc_mismatch     S
+Trip offset, mean + 3σ (mV)     20            14.4     \-       \-       \-       disc_mismatch     S
+Pedestal, mean − 3σ (mV)        200           211.9    \-       \-       \-       pedestal_mismatch X
+Pedestal, mean + 3σ (mV)        300           273.1    \-       \-       \-       pedestal_mismatch X
+Start-up settling (mV)          5             0.002    0.616    0.000    0.000    powerup           X
+First event after start (mV)    2             0.0038   0.0755   0.0041   0.0071   powerup           X
+1 p.e. after re-arm (mV)        2             0.00008  0.00015  0.00018  0.00197  rearm             X
+1 p.e. 900 ns behind (mV)       2             0.0314   0.0012   0.1097   0.1373   rearm             X
+1 p.e. 20 ns after release (mV) 2             0.0659   0.0003   0.1231   0.2052   rearm             X
+1 p.e. 2 µs after 10× (mV)      2             0.0008   0.0036   0.0184   \-       overload          X
+1 p.e. 5 µs after 100× (mV)     2             0.196    0.283    0.236    \-       overload          X
+1 p.e. on release, 10× (mV)     2             0.053    0.001    0.116    \-       overload          X
+trig release, low, 10× (ns)     2000          1270     1435     1146     1024     recovery          X
+trig release, low, 100× (ns)    5000          2100     2442     1958     1710     recovery          X
+=============================== ============= ======== ======== ======== ======== ================= =======
 
 At tt the channel with the sequencer as transistors (channel_gates and
-power) gave gain 40.42 mV/p.e., pedestal 250.4 mV, 1 p.e. peak error
-0.97 mV, hold edge 307.4 ns and valid 200.21 ns after it, HOLD
-2500.24 ns and RESET 159.76 ns, all within the channel rows. The
-sequencer's own share of the supply power is 0.064 mW, included in the
+power) gave gain 39.84 mV/p.e., pedestal 243.3 mV, 1 p.e. peak error
+1.02 mV, hold edge 310.0 ns and valid 200.21 ns after it, HOLD
+2500.23 ns and RESET 159.76 ns, all within the channel rows. The
+sequencer's own share of the supply power is 0.065 mW, included in the
 power row.
 
 The held output against charge at tt, in both ranges, is shown below
@@ -317,34 +356,35 @@ agreement are listed below.
 =============================== ======== ======== ========
 Model parameter or figure       tt       ss_cold  ff_hot
 =============================== ======== ======== ========
-Baseline (mV)                   257.0    257.1    258.9
-Gain, high (mV/p.e.)            40.28    40.24    38.75
-Gain, low (mV/p.e.)             5.141    5.121    4.994
-Peaking time, high (ns)         215.5    239.7    199.8
-Peaking time, low (ns)          215.0    238.8    199.7
-Noise, high (µV rms)            1700     1374     2102
-Noise, low (µV rms)             743      673      842
-Threshold offset (mV)           8.24     7.12     9.91
-Hysteresis, ramp (mV)           14.59    13.96    15.99
-Discriminator delay (ns)        17.36    17.90    17.73
-Follow offset (mV)              −4.86    −5.47    −4.98
-Tracking offset (mV)            −2.06    −1.70    −2.14
-Tracking slope (%)              0.083    0.047    0.213
-Droop (µV/µs)                   26       37       21
-Buffer offset (mV)              0.32     0.11     0.78
-Held at 1 p.e., model (mV)      290.68   290.27   291.42
-Held at 1 p.e., channel (mV)    290.80   290.44   291.06
-Held at 3 p.e., model (mV)      371.32   370.80   369.10
-Held at 3 p.e., channel (mV)    371.64   371.09   369.33
-Held at 6 p.e., model (mV)      492.29   491.60   485.61
-Held at 6 p.e., channel (mV)    492.70   492.03   486.51
-Held at 12.5 p.e., model (mV)   754.38   753.32   738.06
-Held at 12.5 p.e., channel (mV) 750.03   750.89   731.15
-Agreement (mV), limit 15        4.35     2.43     6.91
+Baseline (mV)                   249.9    250.2    250.1
+Gain, high (mV/p.e.)            39.77    41.11    37.16
+Gain, low (mV/p.e.)             5.138    5.225    4.844
+Peaking time, high (ns)         118.3    131.8    107.0
+Peaking time, low (ns)          115.3    127.2    104.4
+Noise, high (µV rms)            1669     1333     2107
+Noise, low (µV rms)             784      685      924
+Threshold offset (mV)           8.24     7.12     9.88
+Hysteresis, ramp (mV)           14.55    13.94    15.95
+Discriminator delay (ns)        17.35    17.87    17.72
+Follow offset (mV)              −4.85    −5.44    −5.05
+Tracking offset (mV)            −2.10    −1.74    −2.24
+Tracking slope (%)              0.122    0.070    0.304
+Droop (µV/µs)                   12       13       13
+Buffer offset (mV)              0.33     0.11     0.82
+Held at 1 p.e., model (mV)      283.10   284.22   280.93
+Held at 1 p.e., channel (mV)    283.12   284.31   280.66
+Held at 3 p.e., model (mV)      362.74   366.50   355.49
+Held at 3 p.e., channel (mV)    362.80   366.55   355.57
+Held at 6 p.e., model (mV)      482.19   489.92   467.33
+Held at 6 p.e., channel (mV)    482.20   490.00   467.43
+Held at 12.5 p.e., model (mV)   740.99   757.32   709.64
+Held at 12.5 p.e., channel (mV) 740.03   756.69   708.37
+Agreement (mV), limit 15        0.96     0.63     1.27
 =============================== ======== ======== ========
 
-The largest difference is at 12.5 p.e., where the chain compresses
-slightly while the model is linear with the gain fitted from 2 to 11 p.e.
+The model agrees with the channel within 1.27 mV at every corner
+(ff_hot), at most at 12.5 p.e., where the model is linear with the gain
+fitted from 2 to 11 p.e.
 
 4.3 Dark-count calibration
 --------------------------
@@ -364,11 +404,11 @@ Dark-count figure (tt)           Value
 ================================ ========
 Events                           10000
 Peaks fitted                     3
-Peak 1, 2, 3 (mV)                291.50, 331.33, 370.92
-Peak width, shared (mV rms)      1.70
-Gain from the fit (mV/p.e.)      39.80
-Model's own gain (mV/p.e.)       40.32
-Gain error (%), limit 2          1.28
+Peak 1, 2, 3 (mV)                284.02, 323.17, 362.74
+Peak width, shared (mV rms)      1.63
+Gain from the fit (mV/p.e.)      39.22
+Model's own gain (mV/p.e.)       39.82
+Gain error (%), limit 2          1.50
 ================================ ========
 
 The fit reads the gain low, because a second dark count inside the
@@ -420,12 +460,18 @@ timed with recovery and removal in the clk domain.
 4.5 Crossings
 -------------
 
-Each block's shortest bench was run once at the crossings of the
-specification's ranges (ss at 0 °C and 1.62 V, ff at 70 °C and 1.62 V,
-slow transistors with fast resistors and capacitors at 70 °C and
-1.62 V, and the reverse at 0 °C and 1.98 V). Every judged figure is met
-there, and doc/crossings.rst holds the table. The detector's tracking
-phase margin is least with fast transistors and slow passives, 45.9°.
+Each block's shortest bench and the channel bench were run once at the
+crossings of the specification's ranges (make crossings): ff at 70 °C
+and 1.62 V, ss at 70 °C and 1.98 V, sf and fs at 1.98 V and 0 °C and at
+1.62 V and 70 °C, slow transistors with fast passives at 70 °C and
+1.62 V, and the reverse at 0 °C and 1.98 V. doc/crossings.rst holds the
+table. The front end meets every figure there but one: SNR 17.0 or
+more, peaking time 43.9 to 60.7 ns, and a saturation margin of 5 mV or
+more except in the shaper's input pair at fs, 70 °C and 1.62 V, which is
+34 mV into triode (design note 6.8). The peak detector's 1 p.e. error is
+80.9 mV at that crossing, where it holds the pedestal 29 mV under the
+baseline, and its tracking loop has 39.7° at sf, 0 °C and 1.98 V, as at
+sf_cold. Each miss is listed in signoff/pending.
 
 4.6 Known limitations
 ---------------------
@@ -435,19 +481,29 @@ row), depending on the trigger's phase against clk. A pulse arriving
 within the dead time of section 3.5 after a full-scale pulse opens no
 window.
 
-The model is linear from the shaper to the output, so it reads up to
-6.9 mV above the transistors at 12.5 p.e., where the chain
-compresses. Its noise is white noise shaped by the same two poles as the
-signal, scaled to the rms of the .noise run, because ngspice gives no
-noise in a transient. The dark-count fit reads the gain about 1.3% low,
-because dark counts that overlap in the 2550 ns window lift events to
-just under whole multiples of the gain (section 4.3).
+The 1 p.e. peak over noise meets its row at every corner but is under
+20 at ff_hot and sf_cold, because the 50 ns shaping leaves the SiPM's
+150 ns decay uncancelled and the input pair carries under half of the
+noise power (design note 6.3).
+
+The drawn peak detector keeps the findings of the last review that
+belong to it: its tracking loop has under 45° at sf_cold, a pulse in
+HOLD moves the held value, a long window leaks through the window
+switch, and its layout has antenna, coupling and matching faults. They
+are listed in signoff/pending and wait for the detector's redesign.
+
+The model is linear from the shaper to the output, and its noise is
+white noise shaped by the same two poles as the signal, scaled to the
+rms of the .noise run, because ngspice gives no noise in a transient.
+The dark-count fit reads the gain low, because dark counts that overlap
+in the 2550 ns window lift events to just under whole multiples of the
+gain (section 4.3), and one seed is run.
 
 The sequencer's slacks come from the flow's own extraction with nominal
-interconnect at both corners. The sequencer's routed layout was not
-checked for DRC or LVS, because the channel has no layout of its own
-yet, and its gate netlist is simulated in the channel benches without
-wire loads.
+interconnect at both corners, on a netlist that the flow synthesises
+again. The sequencer's routed layout was not checked for DRC or LVS,
+because the channel has no layout of its own yet, and its gate netlist
+is simulated in the channel benches without wire loads.
 
 CI runs longer than the specification's 30-minute aim and the
 120 CPU-minute budget (README, section 5).
@@ -456,8 +512,8 @@ CI runs longer than the specification's 30-minute aim and the
 =========
 
 The blocks are listed below, one SPICE subcircuit each in spice/. Every
-bias current is mirrored from the 10 µA taken at ibias, and vcm (0.70 V)
-and vsh (0.43 V) are taps of a res_high_po ladder on vref, each behind
+bias current is mirrored from the 10 µA taken at ibias, and vcm (0.85 V)
+and vsh (0.45 V) are taps of a res_high_po ladder on vref, each behind
 its own low-pass of 2.4 MΩ and 13.5 pF or 6.7 pF, bypassed while rst_n
 is low.
 
@@ -465,13 +521,15 @@ is low.
 Block     Topology                                                         Current
 ========= ================================================================ ==========
 bias      lvt PMOS cascode mirrors, ladder taps with RC filters, filter    60 µA
-          bypass while rst_n is low by 1 µm switches with dummies
-csa       lvt PMOS pair (7000/0.35 µm, 1 mA each), cascoded folded         2.2 mA
-          cascode, 4 pF and 124 kΩ feedback, seven switched range units,
-          transmission-gate reset with half-size dummies while rst_n is
-          low, latched diode clamp from in to fb past full scale
-shaper    two-stage Miller amplifier, Rs 110 kΩ, Cd 0.5 pF, Rpz 1 MΩ,      0.3 mA
-          feedback T of 2 × 356 kΩ, 2 × 309 fF and 371 fF to vss
+          bypass while rst_n is low, a transmission gate on vcm
+csa       lvt PMOS pair (14000/0.35 µm, 1.43 mA each), cascoded folded     3.3 mA
+          cascode with 107 Ω sink degeneration, filtered tail gate, 4 pF
+          and 124 kΩ feedback, seven switched range units,
+          transmission-gate reset while rst_n is low, latched diode clamp
+          from in to fb past full scale
+shaper    two-stage Miller amplifier (about 450 MHz), CR-RC of 24 ns a      0.57 mA
+          pole: Rs 31.5 kΩ, Cd 0.8 pF, Rpz 625 kΩ, feedback 328 kΩ and
+          73 fF
 disc      lvt PMOS pair (56/1.4 µm), diode loads with cross-coupled pair   0.17 mA
           at 0.6, 2 µA hysteresis sink steered by the output, second
           stage, inverters

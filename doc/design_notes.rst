@@ -629,9 +629,9 @@ gain-bandwidth near 150 MHz behind a noise gain of about 12 (Cd over
 Cf2). The preamplifier now runs its pair at 1.43 mA a side (25 mS, a
 31 ns rise), the shaper's first stage at 57 µA a side with a 0.25 pF
 Miller capacitor, and the network is a plain CR-RC of 24 ns a pole
-(Rs 63 kΩ, Cd 0.4 pF, Rpz 1.25 MΩ, Rf2 655 kΩ, Cf2 37 fF). The peaking
-time is 52.3 ns at tt and 41.4 to 59.2 ns over the corners (noise bench,
-schematic front end).
+(Rs 31.5 kΩ, Cd 0.8 pF, Rpz 625 kΩ, Rf2 328 kΩ, Cf2 73 fF). The peaking
+time is 51.2 ns at tt and 40.8 to 57.9 ns over the corners (noise bench,
+schematic front end with the extracted detector).
 
 6.2 Output noise from the sinks and the tail's bias
 ---------------------------------------------------
@@ -647,18 +647,22 @@ and the tail's gate is filtered by 1 MΩ and 5 pF to vdd, bypassed while
 rst_n is low. The pair now carries 34% and the sinks with their
 resistors 25% of the noise power at tt.
 
-6.3 A faster shaper amplifier that cost SNR
--------------------------------------------
+6.3 SNR short of its aim at ff_hot
+---------------------------------
 
-Widening the shaper's pair for headroom at ff_hot cut the peaking time
-at ff_hot from 49 to 47 ns and the SNR from 18.1 to 16.5, because the
-amplifier's own closed-loop bandwidth had acted as a further filter
-pole and the wider gate raised the noise gain above 100 MHz. A slower
-first stage (30 µA a side) with shorter network poles for the same
-peaking time gave 15.3 at ff_hot, and 0.4 mA more in the preamplifier
-gave the same SNR with a shorter peaking time. The faster amplifier is
-kept. The SNR is 22.3 at tt and 16.5 at ff_hot, inside the row and
-short of the 20 aimed at for ff_hot and sf_cold.
+With the 24 ns network on 0.4 pF the SNR was 22.1 at tt and 16.2 at
+ff_hot. Several changes were run against it at tt and ff_hot. A slower
+shaper amplifier (30 µA a side) with shorter network poles for the same
+peaking time gave 15.3 at ff_hot, because the amplifier's own bandwidth
+had been a cheaper filter pole than the network's. 0.4 mA more in the
+preamplifier gave the same SNR with a shorter peaking time. Raising Cd
+to 0.8 pF lowered Rs, whose noise current falls against the signal's
+as Rs falls, and gave 17.6 at ff_hot, at a cost of about 1% of range
+ratio through the preamplifier's output resistance (7.69 at ff_hot,
+nominal). 1.0 pF gave 17.9 and a ratio of 7.71 at tt, and was not taken.
+The SNR is now 23.8 at tt, 30.8 at ss_cold, 17.6 at ff_hot and 19.8 at
+sf_cold, inside the row and short of the 20 aimed at for ff_hot and
+sf_cold.
 
 6.4 Cascode and shaper pair out of saturation at full scale
 -----------------------------------------------------------
