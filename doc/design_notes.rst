@@ -434,15 +434,16 @@ makes it a diode from in to fb. The amplifier's output sinks the
 detector's current through it while the pulse lasts, and the latch opens
 at 0.39 to 0.45 V, once that current has decayed. Cf keeps its charge,
 so the output then returns with the feedback constant, which the
-shaper's pole-zero network cancels. In the overload bench trig now falls
-1.33 to 1.65 µs after 10 times full scale and 1.78 to 2.11 µs after 100
-times (ff_hot to ss_cold), and every 1 p.e. pulse is held within 0.3 mV
-of a lone one.
+shaper's pole-zero network cancels. These runs were made on the earlier
+front end (vcm 0.70 V). On the final one, with the clamp at 10 µm (note
+6.7), trig falls 1.20 to 1.56 µs after 10 times full scale and 1.71 to
+2.02 µs after 100 times (ff_hot to ss_cold, overload bench), and every
+1 p.e. pulse is held within 0.3 mV of a lone one.
 
-Two microseconds after 10 times full scale the 1 p.e. pulse is held 1.9
-to 4.3 mV above a lone one, because the shaper is still on the
-overload's tail while the preamplifier returns (3.0 to 4.2 µs to within
-5 mV of rest). That pulse is therefore judged by the gap between the
+On the earlier front end, two microseconds after 10 times full scale
+the 1 p.e. pulse was held 1.9 to 4.3 mV above a lone one, because the
+shaper was still on the overload's tail while the preamplifier returned
+(3.0 to 4.2 µs to within 5 mV of rest). That pulse is therefore judged by the gap between the
 hold node and the shaper's own peak, as second events are (note 4.3).
 Five microseconds after 100 times full scale the tail is gone and the
 held value itself is compared.
