@@ -295,9 +295,10 @@ below.
 ----------------------------------------
 
 The rows below judge mismatch, start-up and the second events. Mismatch
-is taken over 30 fixed-seed samples at each corner. The overload rows
-run at tt, ss_cold and ff_hot, and the recovery rows of the low range
-at every corner. Start-up
+is taken over 30 fixed-seed samples, at every corner for the
+discriminator and the pedestal and at tt for the range ratio, whose row
+the specification judges there. The overload rows run at tt, ss_cold
+and ff_hot, and the recovery rows of the low range at every corner. Start-up
 settling is the worst of the preamplifier output, the shaper baseline
 and the held pedestal.
 
@@ -306,10 +307,10 @@ Characteristic                  Limit         tt       ss_cold  ff_hot   sf_cold
 =============================== ============= ======== ======== ======== ======== ================= =======
 Range ratio, mean − 3σ          7.52          7.724    \-       \-       \-       ratio             X
 Range ratio, mean + 3σ          8.48          7.767    \-       \-       \-       ratio             X
-Hysteresis, smallest (mV)       10            12.25    \-       \-       \-       disc_mismatch     S
-Trip offset, mean + 3σ (mV)     20            14.4     \-       \-       \-       disc_mismatch     S
-Pedestal, mean − 3σ (mV)        200           211.9    \-       \-       \-       pedestal_mismatch X
-Pedestal, mean + 3σ (mV)        300           273.1    \-       \-       \-       pedestal_mismatch X
+Hysteresis, smallest (mV)       10            12.25    11.50    13.50    11.00    disc_mismatch     S
+Trip offset, mean + 3σ (mV)     20            14.4     13.3     15.9     14.1     disc_mismatch     S
+Pedestal, mean − 3σ (mV)        200           211.9    212.0    211.3    212.2    pedestal_mismatch X
+Pedestal, mean + 3σ (mV)        300           273.1    272.9    273.9    272.7    pedestal_mismatch X
 Start-up settling (mV)          5             0.002    0.616    0.000    0.000    powerup           X
 First event after start (mV)    2             0.0038   0.0755   0.0041   0.0071   powerup           X
 1 p.e. after re-arm (mV)        2             0.00008  0.00015  0.00018  0.00197  rearm             X

@@ -65,15 +65,15 @@ through ngspice's d_cosim, with kit cells at transistor level on its ports
 (bench/sequencer_cosim.spice). Icarus' engine loads once a process, so each
 of these decks is one transient of several events, each ended by a short
 reset pulse once it is read. The channel_gates and power benches simulate
-the same gates as transistors at tt, with `chgtol=1e-16` for the cells'
-femtofarad nodes.
+the same gates as transistors at tt, with `trtol=2` and a breakpoint in the
+middle of every clock edge for the cells' femtofarad nodes.
 
 ## 4. Results
 
 The table below gives the figures of the final `signoff run
 signoff/shipeak.toml` in a clean clone through `.ci/run`. Each row holds
-at every corner unless a corner is named, and the worst figure over the
-corners is given with its corner. The peak detector is simulated as its
+at every corner (tt, ss_cold, ff_hot and sf_cold) unless a corner is
+named, and the worst figure over the corners is given with its corner. The peak detector is simulated as its
 extraction from layout/peakdet.tcl in every bench that holds it, and
 every other block as its schematic netlist with estimated wire loads.
 The logic column says how the sequencer ran: co-simulated in Icarus, or
@@ -81,81 +81,94 @@ as the kit cells' transistors.
 
 | Row | Limit | Worst figure (corner) | Bench | Logic | Status |
 |---|---|---|---|---|---|
-| gain_typical | 36 to 44 mV/p.e. at tt | 40.44 (tt) | channel | co-simulated | met |
-| gain_corners | 30 to 50 mV/p.e. | 39.16 (ff_hot) | channel | co-simulated | met |
-| pedestal | 200 to 300 mV | 251.9 (ff_hot) | channel | co-simulated | met |
-| pileup | 0.1 p.e. or less | 0.0087 (ff_hot) | pileup | co-simulated | met |
-| droop | 2 mV or less | 0.080 (ss_cold) | droop | co-simulated | met |
-| inl_high | 1 %FS or less | 0.80 (ff_hot) | inl_high | co-simulated | met |
-| inl_low | 1 %FS or less | 0.14 (ff_hot) | inl_low | co-simulated | met |
-| range_ratio | 7.52 to 8.48, 3σ of 30 samples | 7.80 to 7.89 (mean ± 3σ, ff_hot and ss_cold) | ratio | none | met |
-| snr | 15 or more | 18.3 (ff_hot) | noise | none | met |
-| pedestal_shift | 10 mV or less | 2.96 (ss_cold) | ripple | co-simulated | met |
-| pedestal_shift_stretch | 4 mV or less, stretch | 2.96 (ss_cold) | ripple | co-simulated | met |
-| power | 10 mW or less at tt | 5.41 (tt) | power | transistors | met |
-| stability_csa_high | 45° or more | 88.2 (ss_cold) | stability | none | met |
-| stability_csa_low | 45° or more | 85.8 (ff_hot) | stability | none | met |
-| stability_shaper | 45° or more | 101.6 (tt) | stability | none | met |
-| stability_peakdet | 45° or more | 48.7 (tt) | stability | none | met |
-| stability_buffer | 45° or more | 92.1 (ff_hot) | stability | none | met |
-| peak_error_1pe | 2 mV or less | 1.05 (ff_hot) | channel | co-simulated | met |
-| hold_edge_delay | 300 to 312 ns at code 30 | 309.7 (ss_cold) | channel | co-simulated | met |
+| gain_typical | 36 to 44 mV/p.e. at tt | 39.84 (tt) | channel | co-simulated | met |
+| gain_corners | 30 to 50 mV/p.e. | 35.99 (sf_cold) | channel | co-simulated | met |
+| pedestal | 200 to 300 mV | 243.2 to 243.8 | channel | co-simulated | met |
+| pileup | 0.1 p.e. or less | 0.026 (ss_cold) | pileup | co-simulated | met |
+| droop | 2 mV or less | 0.038 (ff_hot) | droop | co-simulated | met |
+| inl_high | 1 %FS or less | 0.112 (ff_hot) | inl_high | co-simulated | met |
+| inl_low | 1 %FS or less | 0.140 (ss_cold) | inl_low | co-simulated | met |
+| range_ratio | 7.52 to 8.48, 3σ of 30 samples | 7.724 (tt) to 7.767 (tt), mean ± 3σ | ratio | none | met |
+| range_ratio_nominal | 7.52 to 8.48 | 7.689 (ff_hot) | noise | none | met |
+| snr | 15 or more | 17.6 (ff_hot) | noise | none | met |
+| shaper_peaking | 40 to 60 ns at tt | 51.2 (tt) | noise | none | met |
+| shaper_peaking_corners | 35 to 65 ns | 40.8 to 57.9 | noise | none | met |
+| headroom | 0 mV or more | 24.2 (ss_cold) | headroom | none | met |
+| pedestal_shift | 10 mV or less | 3.11 (sf_cold) | ripple | co-simulated | met |
+| pedestal_shift_stretch | 4 mV or less, stretch | 3.11 (sf_cold) | ripple | co-simulated | printed |
+| power | 10 mW or less at tt | 8.03 (tt) | power | transistors | met |
+| stability_csa_high | 45° or more | 89.2 (ss_cold) | stability | none | met |
+| stability_csa_low | 45° or more | 84.2 (ss_cold) | stability | none | met |
+| stability_shaper | 45° or more | 89.0 (sf_cold) | stability | none | met |
+| stability_peakdet | 45° or more | 38.9 (sf_cold) | stability | none | open |
+| stability_buffer | 45° or more | 91.8 (sf_cold) | stability | none | met |
+| peak_error_1pe | 2 mV or less | 1.21 (ff_hot) | channel | co-simulated | met |
+| hold_edge_delay | 300 to 312 ns at code 30 | 311.2 (tt) | channel | co-simulated | met |
 | valid_delay | 199 to 202 ns | 200.14 (ss_cold) | channel | co-simulated | met |
 | hold_length | 2499 to 2502 ns | 2500.06 (ss_cold) | channel | co-simulated | met |
 | reset_length | 159 to 162 ns | 159.95 (ss_cold) | channel | co-simulated | met |
-| rearm_error | 2 mV or less | 0.00064 (ff_hot) | rearm | co-simulated | met |
-| ignored_error | 2 mV or less | 0.0014 (ff_hot) | rearm | co-simulated | met |
-| release_error | 2 mV or less | 0.025 (ff_hot) | rearm | co-simulated | met |
+| rearm_error | 2 mV or less | 0.002 (sf_cold) | rearm | co-simulated | met |
+| ignored_error | 2 mV or less | 0.14 (sf_cold) | rearm | co-simulated | met |
+| release_error | 2 mV or less | 0.21 (sf_cold) | rearm | co-simulated | met |
 | ignored_in_reset | 1 | 1 | rearm | co-simulated | met |
-| dead_time | 850 ns or less | 803 (ss_cold) | deadtime | none | met |
+| dead_time | 850 ns or less | 772 (ss_cold) | deadtime | none | met |
 | false_triggers | 0 | 0 | ripple | co-simulated | met |
-| powerup_csa, _baseline, _pedestal | 5 mV or less | 0.80 (ss_cold) | powerup | co-simulated | met |
-| powerup_first_event | 2 mV or less | 0.015 (ss_cold) | powerup | co-simulated | met |
-| disc_hysteresis | 10 mV or more in every sample | 12.25 (ss_cold) | disc_mismatch | none | met |
-| disc_offset | ±20 mV, 3σ | 16.6 (ff_hot, mean + 3σ) | disc_mismatch | none | met |
-| disc_release | −20 mV or more, 3σ | −13.4 (ss_cold, mean − 3σ) | disc_mismatch | none | met |
-| pedestal_mismatch | 200 to 300 mV, 3σ | 213.6 to 289.3 (ss_cold, ff_hot) | pedestal_mismatch | none | met |
-| gates_gain, gates_pedestal | as gain_typical, pedestal, at tt | 40.42 mV/p.e., 250.4 mV (tt) | channel_gates | transistors | met |
-| gates_hold_edge_delay, gates_valid_delay | as the channel rows, at tt | 307.4 ns, 200.21 ns (tt) | channel_gates | transistors | met |
-| gates_peak_error_1pe | 2 mV or less at tt | 0.97 (tt) | channel_gates | transistors | met |
-| gates_hold_length, gates_reset_length | as the channel rows, at tt | 2500.24 ns, 159.76 ns (tt) | power | transistors | met |
-| model_agreement | 15 mV or less | 6.91 (ff_hot) | model | co-simulated, against the model | met |
+| overload_10x | 2 mV or less, tt, ss_cold, ff_hot | 0.018 (ff_hot) | overload | co-simulated | met |
+| overload_100x | 2 mV or less, tt, ss_cold, ff_hot | 0.28 (ss_cold) | overload | co-simulated | met |
+| overload_release | 2 mV or less, tt, ss_cold, ff_hot | 0.12 (ff_hot) | overload | co-simulated | met |
+| recovery_low_10x | 2000 ns or less | 1435 (ss_cold) | recovery | none | met |
+| recovery_low_100x | 5000 ns or less | 2442 (ss_cold) | recovery | none | met |
+| powerup_csa, _baseline, _pedestal | 5 mV or less | 0.62 (ss_cold) | powerup | co-simulated | met |
+| powerup_first_event | 2 mV or less | 0.076 (ss_cold) | powerup | co-simulated | met |
+| disc_hysteresis | 10 mV or more in every sample | 11.00 (sf_cold) | disc_mismatch | none | met |
+| disc_offset | ±20 mV, 3σ | 15.9 (ff_hot, mean + 3σ) | disc_mismatch | none | met |
+| disc_release | −20 mV or more, 3σ | -12.5 (ss_cold, mean − 3σ) | disc_mismatch | none | met |
+| pedestal_mismatch | 200 to 300 mV, 3σ | 211.3 to 273.9 (ff_hot, ff_hot) | pedestal_mismatch | none | met |
+| gates_gain, gates_pedestal | as gain_typical, pedestal, at tt | 39.84 mV/p.e., 243.3 mV (tt) | channel_gates | transistors | met |
+| gates_hold_edge_delay, gates_valid_delay | as the channel rows, at tt | 310.0 ns, 200.21 ns (tt) | channel_gates | transistors | met |
+| gates_peak_error_1pe | 2 mV or less at tt | 1.02 (tt) | channel_gates | transistors | met |
+| gates_hold_length, gates_reset_length | as the channel rows, at tt | 2500.23 ns, 159.76 ns (tt) | power | transistors | met |
+| model_agreement | 15 mV or less, tt, ss_cold, ff_hot | 1.27 (ff_hot) | model | co-simulated, against the model | met |
 | sequencer_bench | 0 failures | 0 of 365 checks | seq_bench | RTL in the model, Icarus | met |
-| sequencer_reset | 0 unknown samples | 0 of 5350 samples | seq_bench | RTL in the model, Icarus | met |
+| sequencer_reset | 0 unknown samples | 0 | seq_bench | RTL in the model, Icarus | met |
 | sequencer_route | 0 violations | 0 | seq_flow | routed | met |
 | sequencer_setup_slow, _hold_slow | 0 ns or more | 3.10, 1.03 ns | seq_flow | routed | met |
 | sequencer_setup_fast, _hold_fast | 0 ns or more | 6.30, 0.26 ns | seq_flow | routed | met |
 | sequencer_area | reported, stretch | 1618 µm² of cells | seq_flow | routed | printed |
-| dark_spectrum_gain | 2% or less, stretch | 1.28 (tt) | spectrum | model, Verilator | met |
+| dark_spectrum_gain | 2% or less, stretch | 1.50 (tt) | spectrum | model, Verilator | met |
 
 The configuration of the drawn peak detector, `signoff run
-signoff/peakdet.toml`, passes DRC, LVS and extraction, its droop_drawn
-row (0.0023 mV at worst, tt) and its stability_drawn row (48.7° at worst, tt), and its
-planted layout fault is caught by LVS. Its verdict is SIGNOFF PASS. The
-channel's verdict is also SIGNOFF PASS: every row is met at every corner
-it is judged at, and signoff/pending holds only the CI run time.
+signoff/peakdet.toml`, passes DRC, LVS and extraction and its droop_drawn
+row at the four corners, and its planted layout fault is caught by LVS.
+Its stability_drawn row is met at tt, ss_cold and ff_hot and missed at
+sf_cold (39.0°), so its verdict is SIGNOFF OPEN. The channel's verdict is
+also SIGNOFF OPEN: every row is met at every corner it is judged at,
+except stability_peakdet at sf_cold (38.9°). Both wait for the peak
+detector's redesign and stand in signoff/pending, with the detector's
+other findings, the logic's and calibration's, the crossings that miss
+and the CI run time.
 
 The planted faults are caught: the output buffer's Miller capacitor
 returned to vss (tests/faults/outbuf_miller_to_ground.patch) by the
 stability_buffer row, the gate of one low-range unit's switch tied to
 vss (tests/faults/csa_range_unit_gate_on_vss.patch), which moves the
-model's low-range gain, by the range_ratio row, the sequencer's window
-count loaded one short (tests/faults/sequencer_window_count.patch) by
-seq_bench, and the detector's load resistor wired to the wrong lane
+model's low-range gain, by the range_ratio_nominal row, the sequencer's
+window count loaded one short (tests/faults/sequencer_window_count.patch)
+by seq_bench, and the detector's load resistor wired to the wrong lane
 (tests/faults/peakdet_resistor_end_on_nr.patch) by LVS.
 
 ## 5. Run time
 
-The final `.ci/run` in a clean clone took 52 minutes of wall time on 8
-cores and 221 CPU-minutes in all (13,084 s user and 185 s system), with
-nothing else running on the machine. The power bench alone runs about 34
-minutes on one core, and the two benches that run the sequencer as
-transistors take about 52 CPU-minutes. The model bench adds about 5
-CPU-minutes at each corner, the spectrum bench 4 and the stock flow 5.
-The specification's 30-minute aim and the 120 CPU-minute budget are
-both missed, and the item ci-time stands in signoff/pending with the
-three attempts made to cut the time. On a 2-core machine the run is
-expected to take about 110 minutes, just inside CI's 120 minutes.
+The final `.ci/run` in a clean clone took 24 minutes of wall time on 8
+cores and 150 CPU-minutes in all (8,844 s user and 147 s system), with
+nothing else running on the machine. The power bench runs about 13
+minutes on one core and channel_gates 6, the overload bench about 8
+CPU-minutes at each of three corners, and each whole-channel bench 1 to
+3 CPU-minutes a corner at four corners. The specification's 30-minute
+aim is met on 8 cores, and the 120 CPU-minute budget is missed, so a
+2-core machine is expected to take about 79 minutes, inside CI's 120
+minutes. The item ci-time stands in signoff/pending with the attempts
+made to cut the time.
 
 ## 6. Documents
 
