@@ -33,22 +33,12 @@ echo "pulse_3pe 220e-9" >> settings.txt
 
 alterparam npe1 = 1
 reset
-* The idle ripple sources are parked past the run after every reset,
-* because their corners every 0.5 to 1 ns cost a third of the time points.
-alter @vphase0[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
-alter @vphase1[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
-alter @vphase2[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
-alter @vphase3[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
 tran 0.5n 920n 0 0.5n
 rusage time
 wrdata cg_1pe.dat v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.sh) v(xdut.hold) v(out) i(vsupply) i(v.xdut.xseq.vgates)
 
 alterparam npe1 = 3
 reset
-alter @vphase0[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
-alter @vphase1[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
-alter @vphase2[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
-alter @vphase3[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
 tran 0.5n 920n 0 0.5n
 rusage time
 wrdata cg_3pe.dat v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.sh) v(xdut.hold) v(out) i(vsupply) i(v.xdut.xseq.vgates)

@@ -28,12 +28,6 @@ alterparam npe1 = 3
 alterparam t1 = 220n
 echo "pulse_3pe 220e-9" > settings.txt
 reset
-* The idle ripple sources are parked past the run after every reset,
-* because their corners every 0.5 to 1 ns cost a third of the time points.
-alter @vphase0[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
-alter @vphase1[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
-alter @vphase2[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
-alter @vphase3[pulse] = [ -0.5 0.5 1 1n 1n 4n 10n ]
 tran 0.5n 3.3u 0 0.5n
 rusage time
 wrdata pw_3pe.dat v(vdd_dc) i(vsupply) i(v.xdut.xseq.vgates) v(trig) v(xdut.charge) v(xdut.clear) v(valid)

@@ -515,7 +515,8 @@ Both effects grow with the step across the event.
 Both benches now run trtol=2 with the default chgtol, a breakpoint source
 with corners at 2.5, 2.7, 7.5 and 7.7 ns of every clock period (the middle
 of each clock edge), one at the pulse start, and the ripple sources parked
-past the run after every reset. Most steps at the edges are 20 to 70 ps. In
+past the run (now by the fixture itself, which starts each phase with
+its gate). Most steps at the edges are 20 to 70 ps. In
 920 ns runs with the state nets saved, every state and counter bit matched
 the chgtol=1e-16 run in all 92 cycles and every edge came within 36 ps.
 trtol=1 kept every edge within 12 ps but took 64% of the iterations of
