@@ -12,7 +12,8 @@
 
 * ---------------------------------------------------------------- sequence
 * RESET, ARMED, WINDOW, then HOLD for 3 us so that the 2.5 us reading
-* ends before the next RESET. Times in seconds.
+* ends before the next RESET. The pulse has passed by 300 ns after its
+* start. Times in seconds.
 .param t_armed = 300n
 .param t_pulse = 600n
 .param t_open  = 610n
@@ -34,11 +35,12 @@ Vib_shaper ib_shaper 0  0
 Vib_disc   ib_disc   0  0
 
 * ---------------------------------------------------------------- shaper-like source
-* 6 p.e. on the 0.256 V baseline with a 30 ns rise. 400 Ohm is the
-* shaper's closed-loop output impedance near the detector's crossover
-* (about 410 Ohm at 30 MHz at tt), and 20 fF is its wire load.
-Vsig     sig      0        PWL(0 0.256 {t_pulse} 0.256 {t_pulse+30n} 0.496
-+                          {t_pulse+40n} 0.496 {t_pulse+240n} 0.256)
+* npe on the 0.256 V baseline, x^2 exp(2(1 - x)) with x = (t - t0)/50 ns.
+* 400 Ohm is the shaper's closed-loop output impedance near the detector's
+* crossover (about 410 Ohm at 30 MHz at tt), and 20 fF is its wire load.
+.param npe = 1
+.func shape(t, t0) {t > t0 ? ((t-t0)/50n)^2 * exp(2 - 2*(t-t0)/50n) : 0}
+Bsig     sig      0        V = 0.256 + {npe*0.04}*shape(time, {t_pulse})
 Rsrc     sig      sh       400
 Csh      sh       0        20f
 
@@ -57,15 +59,37 @@ Cadc     out      0        2p
 
 .control
 save sh hold out charge arm clear
-tran 0.5n 4.1u 0 1n
 
-* reading from the valid time, 205 ns after the hold edge, over 2.5 us
-meas tran v_held  find v(out) at=1115n
-meas tran v_final find v(out) at=3615n
-meas tran v_base  find v(out) at=590n
-let droop = 1e3*abs(v_final - v_held)
-let held  = 1e3*(v_held - v_base)
-echo "droop_mv = $&droop"
-echo "held_mv = $&held"
+* The step is the hold node's change across the hold edge, and the droop
+* its change from 30 ns after the edge, once the step has settled, to
+* 2.5 us later, unscaled. Both are the worse of 1 and 12.5 p.e.
+set droop = 0
+set step = 0
+foreach charge_pe 1 12.5
+  alterparam npe = $charge_pe
+  reset
+  tran 0.5n 4.1u 0 1n
+  meas tran v_before find v(hold) at=908n
+  meas tran v_after  find v(hold) at=940n
+  meas tran v_late   find v(hold) at=3440n
+  let step_mv  = 1e3*(v_after - v_before)
+  let droop_mv = 1e3*abs(v_late - v_after)
+  if $charge_pe = 1
+    echo "hold_step_1pe_mv = $&step_mv"
+    echo "droop_1pe_mv = $&droop_mv"
+  else
+    echo "hold_step_full_mv = $&step_mv"
+    echo "droop_full_mv = $&droop_mv"
+  end
+  if abs(step_mv) > $step
+    let step_abs = abs(step_mv)
+    set step = "$&step_abs"
+  end
+  if droop_mv > $droop
+    set droop = "$&droop_mv"
+  end
+end
+echo "hold_step_mv = $step"
+echo "droop_mv = $droop"
 .endc
 .end

@@ -37,32 +37,15 @@ Vlsh    soa    so     0
 Iicsa   0      co     dc 0 ac 0
 Iish    0      so     dc 0 ac 0
 
-* ================================================================ detector and buffer loops
-* Each loop is broken at a 0 V source between the fed-back node (hold, out)
-* and the inverting input gate. The detector's source sits outside the cell,
-* between its hold and fb ports, and the buffer's sits between its fb and out ports.
-* Run 1 drives the source with 1 V, run 2 injects 1 A into the fed-back
-* node, and
-*   T = (1 - v(gate, run 1) - i(hold to gate, run 2)) / (v(gate, run 1) + i(hold to gate, run 2))
+* ================================================================ detector loop
+* The detector's loop over the tracking range, at the armed sink and at a
+* full-scale rise, each with the buffer and ADC as its load.
+.include bench/peakdet_loop.spice
 
-Vhi    hi    0     {vdd}
-
-* ---------------------------------------------------------------- peakdet, armed sink
-* charger carries the weak sink alone
-Vins   ins   0     0.25
-Ibs    vdd   ibs   10u
-Xpds   vdd 0 ins holds fbs hi hi 0 ibs peakdet
-Vlps   fbs   holds 0
-Iinjs  0     holds dc 0 ac 0
-
-* ---------------------------------------------------------------- peakdet, tracking
-* 30 uA more at the hold node gives the 40 uA of a full-scale rise
-Vint   int   0     0.5
-Ibt    vdd   ibt   10u
-Xpdt   vdd 0 int holdt fbt hi hi 0 ibt peakdet
-Vlpt   fbt   holdt 0
-Itrk   holdt 0     30u
-Iinjt  0     holdt dc 0 ac 0
+* ================================================================ buffer loop
+* The buffer's loop is broken at a 0 V source between its fb and out
+* ports. Run 1 drives the source with 1 V, run 2 injects 1 A into out, and
+*   T = (1 - v(fb, run 1) - i(out to fb, run 2)) / (v(fb, run 1) + i(out to fb, run 2))
 
 * ---------------------------------------------------------------- outbuf, 2 pF
 Vinb   inb   0     0.5
@@ -74,60 +57,24 @@ Iinjb  0     outb  dc 0 ac 0
 
 .control
 set noaskquit
-* voltage injection
-alter @vlps[acmag] = 1
-alter @vlpt[acmag] = 1
+* buffer, voltage then current injection
 alter @vlb[acmag]  = 1
+alter @iinjb[acmag] = 0
 ac dec 40 1k 10g
-let vs1 = v(fbs)
-let vt1 = v(fbt)
 let vb1 = v(fbb)
-let keep_freq = frequency
-
-* current injection
-alter @vlps[acmag] = 0
-alter @vlpt[acmag] = 0
+set bplot = $curplot
 alter @vlb[acmag]  = 0
-alter @iinjs[acmag] = 1
-alter @iinjt[acmag] = 1
 alter @iinjb[acmag] = 1
 ac dec 40 1k 10g
-let is2 = -vlps#branch
-let it2 = -vlpt#branch
 let ib2 = -vlb#branch
-
-* loop gains
-let ts = (1 - ac1.vs1 - is2) / (ac1.vs1 + is2)
-let tt = (1 - ac1.vt1 - it2) / (ac1.vt1 + it2)
-let tb = (1 - ac1.vb1 - ib2) / (ac1.vb1 + ib2)
-let ts_db = db(ts)
-let tt_db = db(tt)
+let tb = (1 - {$bplot}.vb1 - ib2) / ({$bplot}.vb1 + ib2)
 let tb_db = db(tb)
-let ts_ph = 180/pi*cph(ts)
-let tt_ph = 180/pi*cph(tt)
 let tb_ph = 180/pi*cph(tb)
-
-meas ac fc_sink  when ts_db=0 fall=last
-meas ac ph_sink  find ts_ph at=fc_sink
-meas ac fc_track when tt_db=0 fall=last
-meas ac ph_track find tt_ph at=fc_track
 meas ac fc_buf   when tb_db=0 fall=last
 meas ac ph_buf   find tb_ph at=fc_buf
-
-let pm_sink  = 180 + ph_sink
-let pm_track = 180 + ph_track
 let pm_buf   = 180 + ph_buf
-let pm_pd    = min(pm_sink, pm_track)
-let fc_sink_mhz  = fc_sink/1e6
-let fc_track_mhz = fc_track/1e6
 let fc_buf_mhz   = fc_buf/1e6
-
-echo "pm_peakdet_sink_deg = $&pm_sink"
-echo "pm_peakdet_track_deg = $&pm_track"
-echo "pm_peakdet_deg = $&pm_pd"
 echo "pm_buffer_deg = $&pm_buf"
-echo "fc_peakdet_sink_mhz = $&fc_sink_mhz"
-echo "fc_peakdet_track_mhz = $&fc_track_mhz"
 echo "fc_buffer_mhz = $&fc_buf_mhz"
 
 * ================================================================ preamplifier and shaper loops
