@@ -60,22 +60,24 @@ bench: sequencer layout
 
 # ---------------------------------------------------------------- crossings
 # Each block's shortest bench and the channel bench once at the crossings
-# of the ranges, outside CI. A failed run is logged and tabled like the
-# others.
-CROSSINGS := crossings/crossings.toml
+# of the ranges, outside CI, CROSSINGS_JOBS runs side by side, each in a
+# folder of its own. A failed run is logged and tabled like the others.
+CROSSINGS      := crossings/crossings.toml
+CROSSINGS_JOBS ?= 6
 
 .PHONY: crossings
 crossings: sequencer layout
 	mkdir -p build/crossings
 	set -o pipefail; \
-	tclsh scripts/crossings.tcl runs $(CROSSINGS) | while read bench corner; do \
-	    log=build/crossings/$$bench.$$corner.log; \
-	    signoff sim $(CROSSINGS) $$bench --corner $$corner < /dev/null > $$log 2>&1; \
-	    echo "exit = $$?" >> $$log; \
-	    head -n 1 $$log; \
-	done
+	tclsh scripts/crossings.tcl runs $(CROSSINGS) | \
+	xargs -P $(CROSSINGS_JOBS) -n 2 sh -c \
+	    'log=build/crossings/$$0.$$1.log; \
+	     signoff sim $(CROSSINGS) $$0 --corner $$1 --out build/crossings/run.$$0.$$1 \
+	         < /dev/null > $$log 2>&1; \
+	     echo "exit = $$?" >> $$log; head -n 1 $$log'
 	tclsh scripts/crossings.tcl table $(CROSSINGS) build/crossings doc/crossings.rst \
-	    signoff/shipeak.limits.toml signoff/shipeak.toml
+	    signoff/shipeak.limits.toml signoff/shipeak.toml \
+	    signoff/peakdet.limits.toml signoff/peakdet.toml
 
 # ---------------------------------------------------------------- slow power-up
 # The power-up bench with a 100 us supply ramp, outside CI, at every corner

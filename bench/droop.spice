@@ -1,6 +1,6 @@
-* shipeak droop bench, 6 p.e. held through HOLD
+* shipeak droop bench, 1 and 12.5 p.e. held through HOLD
 * ------------------------------------------------------------------------
-* droop.spice   held-output droop over 2.5 us
+* droop.spice   held-output droop over HOLD
 * ------------------------------------------------------------------------
 
 .include bench/fixture.spice
@@ -12,12 +12,17 @@
 set wr_singlescale
 set wr_vecnames
 
+* 1 p.e. through its whole HOLD and RESET, then full scale 200 ns after
+* the re-arm
 alterparam code = 30
-alterparam npe1 = 6
+alterparam npe1 = 1
 alterparam t1 = 220n
-echo "pulse_6pe 220e-9" > settings.txt
+alterparam npe2 = 12.5
+alterparam t2 = 3.4u
+echo "pulse_1pe 220e-9" > settings.txt
+echo "pulse_full 3.4e-6" >> settings.txt
 reset
-tran 0.5n 3.1u 0 0.5n
-wrdata dr_6pe.dat v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.sh) v(xdut.hold) v(out) v(xdut.xseq.unknown)
+tran 0.5n 6.45u 0 0.5n
+wrdata dr_events.dat v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.sh) v(xdut.hold) v(out) v(xdut.xseq.unknown)
 .endc
 .end

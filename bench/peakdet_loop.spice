@@ -35,7 +35,24 @@ Ipl_bbt  vdd      pl_ibbt  10u
 Xpl_bt   vdd 0 pl_holdt pl_outt pl_outt pl_ibbt outbuf
 Cpl_adct pl_outt  0        2p
 
+* ---------------------------------------------------------------- weak sink
+* A copy of XMwk (6/1 um) on the armed detector's ib, with its drain set to
+* the sink node, gives the sink's saturation margin at the 3 sigma low
+* pedestal (0.21 V).
+Vpl_wkd  pl_wkd   0        0.2
+XMpl_wk  pl_wkd   pl_ibs   0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 .control
+* ---------------------------------------------------------------- weak sink
+alter @vpl_ins[dc] = 0.21
+op
+let pl_nsa = v(xpl_pds.nsa)
+alter @vpl_wkd[dc] = pl_nsa
+op
+let pl_wk_margin = 1e3*(v(pl_wkd) - @m.xmpl_wk.msky130_fd_pr__nfet_01v8[vdsat])
+echo "weak_sink_margin_mv = $&pl_wk_margin"
+
+* ---------------------------------------------------------------- tracking range
 set pl_least = 1000
 set pl_least_level = 0
 
@@ -86,9 +103,15 @@ foreach level_mv 250 350 450 550 650 750
 
   echo "pm_peakdet_sink_deg_at_$level_mv = $&pm_sink"
   echo "pm_peakdet_track_deg_at_$level_mv = $&pm_track"
-  echo "fc_peakdet_sink_mhz_at_$level_mv = $&fc_sink_mhz"
-  echo "fc_peakdet_track_mhz_at_$level_mv = $&fc_track_mhz"
-  echo "offset_peakdet_mv_at_$level_mv = $pl_offset"
+
+  * offset and bandwidth of the armed loop at the pedestal and full scale
+  if $level_mv = 250
+    echo "offset_peakdet_mv = $pl_offset"
+    echo "fc_peakdet_sink_mhz = $&fc_sink_mhz"
+  end
+  if $level_mv = 750
+    echo "offset_peakdet_full_mv = $pl_offset"
+  end
 
   * least margin over both currents and every level
   if pm_sink < $pl_least

@@ -73,9 +73,7 @@ let tb_ph = 180/pi*cph(tb)
 meas ac fc_buf   when tb_db=0 fall=last
 meas ac ph_buf   find tb_ph at=fc_buf
 let pm_buf   = 180 + ph_buf
-let fc_buf_mhz   = fc_buf/1e6
 echo "pm_buffer_deg = $&pm_buf"
-echo "fc_buffer_mhz = $&fc_buf_mhz"
 
 * ================================================================ preamplifier and shaper loops
 * preamplifier, both ranges

@@ -216,16 +216,25 @@ proc post_pileup {} {
 # Droop is the held output's change from the valid edge to just before
 # RESET, scaled to the whole 2.5 us after the hold edge, which keeps the
 # reading clear of the strong sink switching on at the RESET edge.
+# The held output from just after the hold-edge step to the last
+# nanosecond of HOLD, unscaled, at 1 and 12.5 p.e.: HOLD is the 2.5 us in
+# which the output is read.
 proc post_droop {} {
-    set waves [load dr_6pe]
-    set event [dict get [events $waves 6pe] 6pe]
+    set waves [load dr_events]
     set times [measure::wave $waves time]
     set out [measure::wave $waves v(out)]
-    set hold_edge [dict get $event hold_edge]
-    set start [expr {[dict get $event valid_edge] + 5e-9}]
-    set end [expr {$hold_edge + 2490e-9}]
-    set change [expr {[measure::value_at $times $out $end] - [measure::value_at $times $out $start]}]
-    figure droop_mv [expr {1e3 * abs($change) * 2500e-9 / ($end - $start)}]
+    set worst 0
+    foreach name {1pe full} {
+        set event [dict get [events $waves $name] $name]
+        set hold_edge [dict get $event hold_edge]
+        set hold_length [lindex [sequence_lengths $waves $hold_edge] 0]
+        set change [measure::held_change $times $out [expr {$hold_edge + 10e-9}] \
+            [expr {$hold_edge + $hold_length - 1e-9}]]
+        figure droop_${name}_mv [expr {1e3 * $change}]
+        figure hold_read_${name}_ns [expr {1e9 * ($hold_length - 11e-9)}]
+        set worst [expr {max($worst, abs($change))}]
+    }
+    figure droop_mv [expr {1e3 * $worst}]
 }
 
 proc post_inl {charges} {

@@ -148,6 +148,14 @@ proc measure::value_at {times values at} {
     }
 }
 
+# Change of values from time from to time to, which must come later.
+proc measure::held_change {times values from to} {
+    if {$to <= $from} {
+        error "reading ends at $to, not after its start at $from"
+    }
+    return [expr {[value_at $times $values $to] - [value_at $times $values $from]}]
+}
+
 # Time from which values stay within tolerance of target up to time to:
 # the last sample before to that lay outside, or the first sample.
 proc measure::settled {times values target tolerance to} {

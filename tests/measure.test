@@ -83,6 +83,19 @@ test value-outside {a time outside the run fails} -body {
     measure::value_at {0 2} {1 3} 3
 } -returnCodes error -match glob -result {*outside the run*}
 
+test held-change {later value less earlier, signed} -body {
+    list [near [measure::held_change {0 1 2} {0.5 0.4 0.2} 0 2] -0.3] \
+         [near [measure::held_change {0 1 2} {0.2 0.4 0.5} 0.5 2] 0.2]
+} -result {1 1}
+
+test held-change-backwards {a reading that ends before it starts fails} -body {
+    measure::held_change {0 1 2} {0.5 0.4 0.2} 2 0
+} -returnCodes error -match glob -result {*not after its start*}
+
+test held-change-outside {a reading past the run fails} -body {
+    measure::held_change {0 1 2} {0.5 0.4 0.2} 1 3
+} -returnCodes error -match glob -result {*outside the run*}
+
 test extremes-order {largest and smallest, whichever comes first} -body {
     list [measure::extremes {0 1 2 3 4} {0 0.3 -0.1 0 0} 0 4] \
          [measure::extremes {0 1 2 3 4} {0 -0.1 0.3 0 0} 0 4]
