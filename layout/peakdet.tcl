@@ -9,10 +9,55 @@ if {[info exists env(PEAKDET_GDS)]} {
     set gds_path build/layout/peakdet.gds
 }
 
-drc off
-snap internal
-load peakdet
-units microns
+# ================================================================ sizes
+# One line a schematic device. w is the device's total width, drawn as
+# fingers of w/fingers, and m copies are drawn as separate units. Pairs
+# drawn as one chain take their two halves' sizes from here too.
+
+#         instance  kind  w      l      fingers  m
+set sizes {
+    XMnb    n       6      1      1        1
+    XMnm    n       6      1      1        1
+    XMpb    p       8      1      1        1
+    XMpc    p       8      1      1        1
+    XMcb    n       1      2      1        1
+    XMpt    p       8      1      1        4
+    XMp1    pl      16     0.5    4        1
+    XMp2    pl      16     0.5    4        1
+    XMf1    n       24     1      4        1
+    XMf2    n       24     1      4        1
+    XMc1    n       4      0.5    2        1
+    XMc2    n       4      0.5    2        1
+    XMm1    p       8      0.5    4        1
+    XMm2    p       8      0.5    4        1
+    XMpr    p       8      1      1        1
+    XMnr    nl      2      0.5    1        1
+    XMcs    nl      2      0.5    1        1
+    XMpd    pl      24     1      4        1
+    XMch    pl      24     1      4        1
+    XMfg    nl      4      0.5    1        1
+    XMfs    n       1.5    1      1        1
+    XMsn    n       0.42   0.15   1        1
+    XMsp    p       0.84   0.15   1        1
+    XMsw    p       6      0.35   1        1
+    XMqa    n       0.42   0.5    1        1
+    XMqc    p       0.42   0.5    1        1
+    XMan    n       0.42   0.15   1        1
+    XMap    p       0.84   0.15   1        1
+    XMsa    n       2      0.5    1        1
+    XMsb    n       2      0.5    1        1
+    XMwk    n       6      1      1        1
+    XMsc    n       1      0.5    1        1
+    XMst    n       6      1      1        3
+    XRl     res     0.35   44     2        1
+    XRcs    res     0.35   5.5    1        1
+    XRnr    res     0.35   5.5    1        1
+    XCh     mim     22     22     1        4
+}
+
+foreach {name kind w l fingers copies} $sizes {
+    set size($name) [list $kind $w $l $fingers $copies]
+}
 
 # ================================================================ drawing helpers
 
@@ -27,42 +72,18 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # The kit's via procedures read the box in internal units.
-proc draw_via {kind} {
+proc draw_via {kind x y half} {
+    box values [grid [expr {$x - $half}]] [grid [expr {$y - $half}]] \
+        [grid [expr {$x + $half}]] [grid [expr {$y + $half}]]
     units internal
     sky130::${kind}_draw
     units microns
 }
 
-proc via1 {x y} {
-    box values [grid [expr {$x - 0.13}]] [grid [expr {$y - 0.13}]] \
-        [grid [expr {$x + 0.13}]] [grid [expr {$y + 0.13}]]
-    draw_via via1
-}
-
-proc via2 {x y} {
-    box values [grid [expr {$x - 0.14}]] [grid [expr {$y - 0.14}]] \
-        [grid [expr {$x + 0.14}]] [grid [expr {$y + 0.14}]]
-    draw_via via2
-}
-
-proc via3 {x y} {
-    box values [grid [expr {$x - 0.16}]] [grid [expr {$y - 0.16}]] \
-        [grid [expr {$x + 0.16}]] [grid [expr {$y + 0.16}]]
-    draw_via via3
-}
-
-proc via4 {x y size} {
-    set half [expr {$size / 2.0}]
-    box values [grid [expr {$x - $half}]] [grid [expr {$y - $half}]] \
-        [grid [expr {$x + $half}]] [grid [expr {$y + $half}]]
-    draw_via via4
-}
-
-# Metal2 track at y through every x given.
-proc track {y args} {
-    set xs [lsort -real $args]
-    rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.13}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.13}]
-}
+proc via1 {x y} {draw_via via1 $x $y 0.13}
+proc via2 {x y} {draw_via via2 $x $y 0.14}
+proc via3 {x y} {draw_via via3 $x $y 0.16}
+proc via4 {x y size} {draw_via via4 $x $y [expr {$size / 2.0}]}
 
 # Tap strip along a row: contact, local interconnect and metal1.
 proc tap_strip {kind x1 x2 y} {
@@ -80,10 +101,16 @@ proc tap_strip {kind x1 x2 y} {
     rect m1 [expr {$x1 - 0.06}] [expr {$y - 0.145}] [expr {$x2 + 0.06}] [expr {$y + 0.145}]
 }
 
-# ================================================================ kit device generators
-# Each size is drawn once by the kit's generator into its own cell. The
-# gate centre and the height of the gate contacts below it are read back,
-# so that instances are placed by their gate.
+drc off
+snap internal
+load peakdet
+units microns
+
+# ================================================================ kit device cells
+# Each size is drawn once by the kit's generator into its own cell, as one
+# finger. Fingers placed at the generator's own pitch (l + 0.29 um) share
+# their diffusion columns exactly as a multi-finger device does. The gate
+# centre and the gate contact's offset are read back.
 
 set device_types {
     n   {sky130_fd_pr__nfet_01v8     nfet}
@@ -92,15 +119,16 @@ set device_types {
     pl  {sky130_fd_pr__pfet_01v8_lvt pfetlvt}
 }
 
-proc device_cell {kind w l nf} {
+proc device_cell {kind w l side} {
     global device_types device_origin
-    set name [string map {. p} "peakdet_${kind}_w${w}_l${l}_f${nf}"]
+    set name [string map {. p} "peakdet_${kind}_w${w}_l${l}_$side"]
     if {[info exists device_origin($name)]} {
         return $name
     }
     lassign [dict get $device_types $kind] generator gate_layer
+    set top [expr {$side eq "up"}]
     set params [dict merge [sky130::${generator}_defaults] \
-        [list w $w l $l nf $nf guard 0 topc 0 botc 1]]
+        [list w $w l $l nf 1 guard 0 topc $top botc [expr {!$top}]]]
     cellname create $name
     pushstack $name
     units internal
@@ -120,375 +148,579 @@ proc device_cell {kind w l nf} {
     return $name
 }
 
-proc place {cell inst cx cy} {
+proc place {cell inst cx cy {rotation 0}} {
     global device_origin
     lassign $device_origin($cell) ox oy
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [grid [expr {$cx - $ox}]] [grid [expr {$cy - $oy}]]
+    if {$rotation} {
+        getcell $cell $rotation child 0 0 parent [grid $cx] [grid $cy]
+    } else {
+        getcell $cell child 0 0 parent [grid [expr {$cx - $ox}]] [grid [expr {$cy - $oy}]]
+    }
     identify $inst
     select clear
 }
 
+proc generated_cell {name generator params} {
+    global device_origin
+    if {![info exists device_origin($name)]} {
+        cellname create $name
+        pushstack $name
+        units internal
+        sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $params]
+        units microns
+        popstack
+        set device_origin($name) {0 0 0}
+    }
+    return $name
+}
+
+# ================================================================ units
+# A unit is one diffusion: a list of fingers {gate left right} with the
+# kind, finger width and length, and the side its gates face (down or up).
+# Source and drain columns leave on the other side.
+#   dev NAME GATE COLUMNS     one device; COLUMNS is {left right} for one
+#                             finger or {outer middle} for two
+#   pair A B SOURCE           dummy-A-B-B-A-dummy, each letter two fingers
+#                             with their drain between; the dummies have
+#                             every terminal on SOURCE
+#   diode NAME NET            kit antenna diode, tied to the gate side
+
+proc finger_width {name} {
+    global size
+    lassign $size($name) kind w l fingers
+    return [list $kind [expr {$w / double($fingers)}] $l $fingers]
+}
+
+proc expand_unit {spec side} {
+    global size terminal_net
+    set kind_word [lindex $spec 0]
+    switch $kind_word {
+        dev {
+            lassign $spec - name gate columns
+            lassign [finger_width $name] kind w l fingers
+            set copies [lindex $size($name) 4]
+            set units {}
+            for {set copy 1} {$copy <= $copies} {incr copy} {
+                set inst [expr {$copies > 1 ? "$name.$copy" : $name}]
+                if {$fingers == 1} {
+                    set list [list [list $gate {*}$columns]]
+                } else {
+                    lassign $columns outer middle
+                    set list [list [list $gate $outer $middle] [list $gate $middle $outer]]
+                }
+                lappend units [dict create inst $inst kind $kind w $w l $l side $side fingers $list]
+            }
+            return $units
+        }
+        pair {
+            lassign $spec - a b source
+            lassign [finger_width $a] kind w l
+            lassign [finger_width $b] kind_b w_b l_b
+            if {$kind ne $kind_b || $w != $w_b || $l != $l_b} {
+                error "pair $a $b differs in size"
+            }
+            set gate_a [dict get $terminal_net $a gate]
+            set gate_b [dict get $terminal_net $b gate]
+            set drain_a [dict get $terminal_net $a drain]
+            set drain_b [dict get $terminal_net $b drain]
+            set list [list [list $source $source $source]]
+            foreach {gate drain} [list $gate_a $drain_a $gate_b $drain_b $gate_b $drain_b $gate_a $drain_a] {
+                lappend list [list $gate $source $drain] [list $gate $drain $source]
+            }
+            lappend list [list $source $source $source]
+            return [list [dict create inst "$a$b" kind $kind w $w l $l side $side fingers $list]]
+        }
+        diode {
+            lassign $spec - name net
+            return [list [dict create inst $name kind diode w 0.45 l 0.45 side $side net $net fingers {}]]
+        }
+    }
+}
+
+# Pair halves, named by terminal, for the chains.
+set terminal_net {
+    XMp1 {gate in   drain f1}
+    XMp2 {gate fb   drain f2}
+    XMf1 {gate ib   drain f1}
+    XMf2 {gate ib   drain f2}
+    XMm1 {gate m1   drain m1}
+    XMm2 {gate m1   drain na}
+    XMpd {gate nc   drain nc}
+    XMch {gate nc   drain nw}
+}
+
 # ================================================================ floorplan
-# Rows of units, bottom to top. A unit is
-#   {instance kind w l gate left right ?fingers?}
-# and the left and right columns are its two diffusion terminals. A unit of
-# two fingers shares its right column between them, and its outer columns
-# are both left. Units named D* are dummies with every terminal on the
-# row's rail. XMn2 and XMp2 share their na drains this way, and P2 is
-# shifted so that XMp2 sits over XMn2 and one short riser joins them.
+# Rows bottom to top. Each row lists its units left to right and two track
+# stacks, below and above the devices, bottom to top. N2's upper stack is
+# also P1's lower one, so the amplifier's output drains (XMc2 below, XMm2
+# above) meet on one short na track with XMcs's gate and XRl's head. hold
+# and fb tracks sit behind a vss track from every switching track.
 
 set rows {
-    N1 {rail vss tap p units {
-        {DMs1  n 0.5 0.5 vss vss vss}
-        {XMsa  n 0.5 0.5 arm hold nsa}
-        {XMsb  n 0.5 0.5 armb nw nsa}
-        {DMs2  n 0.5 0.5 vss vss vss}
-        {XMsc  n 1 0.5 clear hold nsc}
-        {XMst1 n 2 1 ib nsc vss}
-        {XMst2 n 2 1 ib nsc vss}
-        {XMst3 n 2 1 ib nsc vss}
-        {XMwk  n 2 1 ib nsa vss}
-        {XMnb  n 2 1 ib ib vss}
-        {XMnm  n 2 1 ib vbp vss}
-        {XMan  n 0.42 0.15 arm armb vss}
-        {XMsn  n 0.42 0.15 charge chb vss}
-    }}
-    N2 {rail vss tap p units {
-        {DMm1  nl 6 1 vss vss vss}
-        {XMn1a nl 6 1 nd nd vss}
-        {XMn2  nl 6 1 nd vss na 2}
-        {XMn1b nl 6 1 nd nd vss}
-        {DMm2  nl 6 1 vss vss vss}
-        {XMcs  nl 2 0.5 na nc vss}
-        {XMnr  nl 2 0.5 nr nr vss}
-    }}
-    RL {}
-    P2 {rail vdd tap n align XMp2 units {
-        {DMi1  pl 8 0.5 vdd vdd vdd}
-        {XMp1a pl 8 0.5 in nd tail}
-        {XMp2  pl 8 0.5 fb tail na 2}
-        {XMp1b pl 8 0.5 in nd tail}
-        {DMi2  pl 8 0.5 vdd vdd vdd}
-    }}
-    P1 {rail vdd tap n units {
-        {XMpd1 p 8 0.5 nc nc vdd}
-        {XMpd2 p 8 0.5 nc nc vdd}
-        {XMch1 p 8 0.5 nc nw vdd}
-        {XMch2 p 8 0.5 nc nw vdd}
-        {DMw1  p 2 0.35 vdd vdd vdd}
-        {XMsw  p 2 0.35 chb hold nw}
-        {DMw2  p 2 0.35 vdd vdd vdd}
-        {XMsp  p 0.84 0.15 charge chb vdd}
-        {XMap  p 0.84 0.15 arm armb vdd}
-        {XMpb  p 8 1 vbp vbp vdd}
-        {XMpt1 p 8 1 vbp tail vdd}
-        {XMpt2 p 8 1 vbp tail vdd}
-        {XMpt3 p 8 1 vbp tail vdd}
-        {XMpt4 p 8 1 vbp tail vdd}
-        {XMpr  p 8 1 vbp nr vdd}
-    }}
-}
-
-# Vertical metal3 lanes on the left carry every net shared between rows,
-# the resistor and the hold capacitor. Ports are labelled on them. The
-# gate of XMcs (na) has no lane: its capacitance sets the loop's second
-# pole with the 80 kOhm load, so it takes a short riser over XMn2 instead.
-set ports {vdd vss in hold fb charge arm clear ib}
-set lanes [concat $ports {vbp tail nd nr chb armb nc nw}]
-set lane_pitch 1.2
-set index 0
-foreach net $lanes {
-    set lane_x($net) [expr {1.0 + $index * $lane_pitch}]
-    incr index
-}
-foreach net [concat $lanes na] {
-    set lane_lo($net) 1e9
-    set lane_hi($net) -1e9
-}
-set row_x0 [expr {1.0 + $index * $lane_pitch + 0.8}]
-
-proc lane_via {net y} {
-    global lane_x lane_lo lane_hi
-    via2 $lane_x($net) $y
-    if {$y < $lane_lo($net)} {set lane_lo($net) $y}
-    if {$y > $lane_hi($net)} {set lane_hi($net) $y}
-}
-
-set track_pitch 0.8
-set unit_gap 1.0
-set row_gap 1.5
-set row_base 0.0
-set row_x1 $row_x0
-
-# Tracks in a stack, na nearest the units and one pitch clear of the next
-# track. Returns the last position.
-proc track_stack {positions nets start direction} {
-    global track_pitch
-    upvar 1 $positions y
-    set ordered [lsort -command {apply {{a b} {expr {($b eq "na") - ($a eq "na")}}}} $nets]
-    if {$direction < 0} {set ordered [lreverse $ordered]}
-    set at $start
-    set previous ""
-    foreach net $ordered {
-        if {$previous ne "" && ("na" in [list $net $previous])} {
-            set at [expr {$at + $track_pitch}]
+    N0 {type n gates down taps {below} units {
+            {dev XMsc clear {hold nsc}}
+            {diode XDclear clear}
+            {dev XMsa arm {hold nsa}}
+            {dev XMsb armb {nw nsa}}
+            {dev XMan arm {armb vss}}
+            {diode XDarm arm}
+            {dev XMsn charge {chb vgw}}
+            {diode XDcharge charge}
         }
+        below {clear charge armb arm}
+        above {armb chb vgw nw nsa nsc vss hold}}
+    N1 {type n gates down taps {below} units {
+            {dev XMfg hold {vdd vgw}}
+            {dev XMfs ib {vss vgw}}
+            {dev XMnb ib {ib vss}}
+            {dev XMnm ib {vss vbp}}
+            {dev XMcb vcn {vcn vss}}
+            {dev XMwk ib {vss nsa}}
+            {dev XMst ib {vss nsc}}
+            {pair XMf1 XMf2 vss}
+        }
+        below {hold vss vcn ib}
+        above {vss vgw vdd vbp vcn ib nsa nsc f1 f2}}
+    N2 {type n gates down taps {below} align XMqa units {
+            {dev XMc1 vcn {f1 m1}}
+            {dev XMc2 vcn {f2 na}}
+            {dev XMqa chb {vss na}}
+            {dev XMcs na {nc ncs} up}
+            {dev XMnr nr {nr nrs} up}
+        }
+        below {chb vcn nc nr ncs nrs}
+        above {f1 f2 vss m1 nr na}}
+    P1 {type p gates up taps {above} units {
+            {dev XMpr vbp {nr vdd}}
+            {pair XMpd XMch vdd}
+            {dev XMqc charge {nc vdd}}
+            {pair XMm1 XMm2 vdd}
+        }
+        below {na nc m1 nr nw vdd}
+        above {m1 vdd nc vbp charge}}
+    P2 {type p gates down taps {below above} units {
+            {pair XMp1 XMp2 tail}
+            {dev XMpt vbp {vdd tail}}
+            {dev XMpb vbp {vbp vdd}}
+            {dev XMpc vbp {vdd vcn}}
+            {dev XMsw chb {hold nw}}
+            {dev XMsp charge {chb vdd}}
+            {dev XMap arm {armb vdd}}
+        }
+        below {charge arm chb vss vbp fb in tail}
+        above {tail f1 f2 vdd vcn vbp nw chb armb vss hold}}
+}
+
+# Vertical metal3 lanes. The quiet ones sit between the hold capacitor and
+# the rows, hold between two vss lanes, and the switching ones on the far
+# side of the rows. Ports are labelled on their lanes.
+set ports       {vdd vss in hold fb charge arm clear ib}
+set left_lanes  {vss hold vss.b fb in ib vbp vcn f1 f2 vdd}
+set right_lanes {nsa nsc nw vgw chb armb arm charge clear}
+set lane_pitch  1.2
+set track_pitch 0.83
+set unit_gap    1.0
+set row_gap     1.2
+
+proc lane_net {lane} {return [lindex [split $lane .] 0]}
+
+# ---------------------------------------------------------------- hold capacitor
+# Four units in a 2 x 2 array on one metal3 sheet (vss), metal5 across the
+# four top plates. A narrow metal4 edge on vss gives the outer sides of the
+# array the same neighbour as the inner ones.
+set cap_pitch_x 25.0
+set cap_pitch_y 23.5
+set cap_cell [generated_cell peakdet_ch sky130_fd_pr__cap_mim_m3_1 \
+    [list w [lindex $size(XCh) 1] l [lindex $size(XCh) 2]]]
+set cap_x0 13.0
+set cap_x_end [expr {$cap_x0 + $cap_pitch_x + 13.5}]
+
+set x [expr {$cap_x_end + 1.5}]
+foreach lane $left_lanes {
+    set lane_x($lane) $x
+    set x [expr {$x + $lane_pitch}]
+}
+set row_x0 [expr {$x + 1.0}]
+
+# ---------------------------------------------------------------- unit placement
+set placed {}
+foreach {row_name row} $rows {
+    set side [expr {[dict get $row gates] eq "down" ? "down" : "up"}]
+    set units {}
+    foreach spec [dict get $row units] {
+        set unit_side $side
+        if {[lindex $spec 0] eq "dev" && [llength $spec] > 4} {
+            set unit_side [lindex $spec 4]
+        }
+        lappend units {*}[expand_unit $spec $unit_side]
+    }
+    set cursor $row_x0
+    set row_units {}
+    foreach unit $units {
+        if {[dict get $unit kind] eq "diode"} {
+            set half 0.735
+        } else {
+            set pitch [expr {[dict get $unit l] + 0.29}]
+            set half [expr {[llength [dict get $unit fingers]] * $pitch / 2.0 + 0.145}]
+        }
+        dict set unit cx [expr {$cursor + $half}]
+        dict set unit half $half
+        lappend row_units $unit
+        set cursor [expr {$cursor + 2 * $half + $unit_gap}]
+    }
+    set row_units_of($row_name) $row_units
+}
+
+# Align P1's mirror over N2's clamp so that the na drains face each other.
+proc unit_x {row inst} {
+    global row_units_of
+    foreach unit $row_units_of($row) {
+        if {[dict get $unit inst] eq $inst} {return [dict get $unit cx]}
+    }
+    error "no unit $inst in $row"
+}
+proc shift_row {row dx} {
+    global row_units_of
+    set row_units_of($row) [lmap unit $row_units_of($row) {dict set unit cx [expr {[dict get $unit cx] + $dx}]}]
+}
+set shift [expr {[unit_x N2 XMqa] - [unit_x P1 XMm1XMm2]}]
+if {$shift > 0} {shift_row P1 $shift} else {shift_row N2 [expr {-$shift}]}
+
+foreach row_name {N0 N1 N2 P1 P2} {
+    set last [lindex $row_units_of($row_name) end]
+    set row_end($row_name) [expr {[dict get $last cx] + [dict get $last half]}]
+}
+
+# Resistors right of N2 and P1, then the switching lanes.
+set res_x0 [expr {max($row_end(N2), $row_end(P1)) + 2.5}]
+set l_rl [expr {[lindex $size(XRl) 2] / [lindex $size(XRl) 3]}]
+set l_rs [lindex $size(XRcs) 2]
+set res_x_end [expr {$res_x0 + $l_rl + 5.5}]
+set row_x1 [expr {max($res_x_end, max($row_end(N0), $row_end(N1), $row_end(P2)))}]
+set x [expr {$row_x1 + 1.5}]
+foreach lane $right_lanes {
+    set lane_x($lane) $x
+    set x [expr {$x + $lane_pitch}]
+}
+set cell_x_end $x
+
+foreach lane [concat $left_lanes $right_lanes] {
+    set lane_lo($lane) 1e9
+    set lane_hi($lane) -1e9
+    set lane_of([lane_net $lane]) $lane
+}
+
+proc lane_via {lane y} {
+    global lane_x lane_lo lane_hi
+    via2 $lane_x($lane) $y
+    if {$y < $lane_lo($lane)} {set lane_lo($lane) $y}
+    if {$y > $lane_hi($lane)} {set lane_hi($lane) $y}
+}
+
+# ---------------------------------------------------------------- vertical positions
+proc stack_positions {var nets start} {
+    global track_pitch
+    upvar 1 $var y
+    set at $start
+    foreach net $nets {
         set y($net) $at
         set at [expr {$at + $track_pitch}]
-        set previous $net
     }
     return [expr {$at - $track_pitch}]
 }
 
-# ================================================================ transistor rows
-foreach {row_name row} $rows {
-    # load resistor: XRl as four 22 um bars of the kit's 0.35 um resistor in
-    # series, turned so that both ends face the lanes, its guard ring on vss,
-    # and its na end just left of the riser
-    if {$row_name eq "RL"} {
-        set params [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
-            {w 0.35 l 22 nx 4 viagb 100 viagt 100}]
-        cellname create peakdet_rl
-        pushstack peakdet_rl
-        units internal
-        sky130::sky130_fd_pr__res_high_po_0p35_draw $params
-        units microns
-        box values -100 -100 100 100
-        select area psc
-        lassign [select bbox] guard_x1 guard_y1 guard_x2 guard_y2
-        select clear
-        popstack
-
-        set res_x [expr {$riser_x - 1.0 + 12.0}]
-        set res_y [expr {$row_base + $guard_x2 + 0.5}]
-        box values 0 0 0 0
-        getcell peakdet_rl 90 child 0 0 parent [grid $res_x] [grid $res_y]
-        identify XRl
-        select clear
-
-        # bars at 0.83 um pitch, heads 12 um either side of the centre
-        set bars {}
-        foreach offset {-1.245 -0.415 0.415 1.245} {
-            lappend bars [expr {$res_y + $offset}]
-        }
-        set head 12.0
-        set left [expr {$res_x - $head}]
-        set right [expr {$res_x + $head}]
-        rect m1 [expr {$right - 0.15}] [lindex $bars 0] [expr {$right + 0.15}] [lindex $bars 1]
-        rect m1 [expr {$left - 0.15}] [lindex $bars 1] [expr {$left + 0.15}] [lindex $bars 2]
-        rect m1 [expr {$right - 0.15}] [lindex $bars 2] [expr {$right + 0.15}] [lindex $bars 3]
-        foreach {net y} [list na [lindex $bars 3] nr [lindex $bars 0]] {
-            via1 $left $y
-            track $y $lane_x($net) $left
-            lane_via $net $y
-        }
-        set guard_x [expr {$res_x - $guard_y2 + 0.085}]
-        via1 $guard_x $res_y
-        track $res_y $lane_x(vss) $guard_x
-        lane_via vss $res_y
-        set row_base [expr {$res_y + $guard_x2 + 0.5 + $row_gap}]
-        set row_x1 [expr {max($row_x1, $res_x + $guard_y2 + 0.5)}]
-        continue
+proc row_wmax {row_name} {
+    global row_units_of
+    set wmax 0.42
+    foreach unit $row_units_of($row_name) {
+        if {[dict get $unit w] > $wmax} {set wmax [dict get $unit w]}
     }
-
-    set rail [dict get $row rail]
-    set units [dict get $row units]
-
-    # nets on the tracks above (diffusion) and below (gates)
-    set top_nets {}
-    set bottom_nets {}
-    set wmax 0
-    foreach unit $units {
-        lassign $unit inst kind w l gate left right
-        foreach net [list $left $right] {
-            if {$net ni $top_nets} {lappend top_nets $net}
-        }
-        if {$gate ni $bottom_nets} {lappend bottom_nets $gate}
-        if {$w > $wmax} {set wmax $w}
-    }
-
-    # vertical positions
-    set tap_ys [list [expr {$row_base + 0.4}]]
-    set bottom_y0 [expr {$row_base + 1.4}]
-    set bottom_top [track_stack bottom_y $bottom_nets $bottom_y0 -1]
-    set center_y [expr {$bottom_top + 0.6 + 0.275 + $wmax / 2.0}]
-    set top_y0 [expr {$center_y + $wmax / 2.0 + 0.7}]
-    set top_top [track_stack top_y $top_nets $top_y0 1]
-    if {[dict get $row tap] eq "n"} {
-        lappend tap_ys [expr {$top_top + 0.9}]
-        set row_top [expr {$top_top + 1.5}]
-    } else {
-        set row_top [expr {$top_top + 0.5}]
-    }
-
-    # units and their stubs
-    array unset top_x
-    array unset bottom_x
-    set cursor $row_x0
-    set placed {}
-    foreach unit $units {
-        lassign $unit inst kind w l gate left right fingers
-        if {$fingers eq ""} {set fingers 1}
-        set pitch [expr {$l + 0.29}]
-        set half [expr {$fingers * $pitch / 2.0 + 0.145}]
-        lappend placed [list $unit [expr {$cursor + $half}]]
-        set cursor [expr {$cursor + 2 * $half + $unit_gap}]
-    }
-    if {[dict exists $row align]} {
-        set name [dict get $row align]
-        foreach item $placed {
-            if {[lindex $item 0 0] eq $name} {set shift [expr {$riser_x - [lindex $item 1]}]}
-        }
-        set cursor [expr {$cursor + $shift}]
-        set placed [lmap item $placed {list [lindex $item 0] [expr {[lindex $item 1] + $shift}]}]
-    }
-    foreach item $placed {
-        lassign $item unit cx
-        lassign $unit inst kind w l gate left right fingers
-        if {$fingers eq ""} {set fingers 1}
-        set pitch [expr {$l + 0.29}]
-        set cell [device_cell $kind $w $l $fingers]
-        place $cell $inst $cx $center_y
-        if {$fingers == 1} {
-            set columns [list $left [expr {$cx - $pitch / 2.0}] $right [expr {$cx + $pitch / 2.0}]]
-            set gates [list $cx]
-        } else {
-            set columns [list $left [expr {$cx - $pitch}] $right $cx $left [expr {$cx + $pitch}]]
-            set gates [list [expr {$cx - $pitch / 2.0}] [expr {$cx + $pitch / 2.0}]]
-            if {$inst eq "XMn2"} {
-                set riser_x $cx
-                set lane_x(na) $cx
-            }
-        }
-        foreach {net x} $columns {
-            set y $top_y($net)
-            rect m1 [expr {$x - 0.115}] [expr {$center_y + $w / 2.0 - 0.1}] [expr {$x + 0.115}] [expr {$y + 0.13}]
-            via1 $x $y
-            lappend top_x($net) $x
-        }
-        set pad_y [expr {$center_y + [lindex $device_origin($cell) 2]}]
-        if {$fingers > 1} {
-            rect m1 [lindex $gates 0] [expr {$pad_y - 0.115}] [lindex $gates end] [expr {$pad_y + 0.115}]
-        }
-        set y $bottom_y($gate)
-        rect m1 [expr {$cx - 0.085}] [expr {$y - 0.13}] [expr {$cx + 0.085}] $pad_y
-        via1 $cx $y
-        lappend bottom_x($gate) $cx
-    }
-    set row_end [expr {$cursor - $unit_gap}]
-    if {$row_end > $row_x1} {set row_x1 $row_end}
-
-    # tracks, joined to their lanes
-    foreach side {top bottom} {
-        foreach net [set ${side}_nets] {
-            set y [set ${side}_y($net)]
-            set xs [set ${side}_x($net)]
-            if {[info exists lane_x($net)]} {
-                lappend xs $lane_x($net)
-                lane_via $net $y
-            }
-            track $y {*}$xs
-        }
-    }
-
-    # body taps, joined to the rail lane, on both sides of the PMOS rows
-    # because their tracks put the top tap more than 15 um from the
-    # lowest p-diffusion (LU.3)
-    foreach tap_y $tap_ys {
-        tap_strip [dict get $row tap] [expr {$row_x0 - 0.5}] [expr {$row_end + 0.5}] $tap_y
-        rect m1 [expr {$lane_x($rail) - 0.2}] [expr {$tap_y - 0.145}] [expr {$row_x0 - 0.5}] [expr {$tap_y + 0.145}]
-        via1 $lane_x($rail) $tap_y
-        lane_via $rail $tap_y
-    }
-
-    set row_extent($row_name) [list $row_base $row_top $row_end]
-    set row_base [expr {$row_top + $row_gap}]
+    return $wmax
 }
 
-# One nwell holds both PMOS rows and their taps.
-lassign $row_extent(P2) p2_base p2_top p2_end
-lassign $row_extent(P1) p1_base p1_top p1_end
-rect nwell [expr {$row_x0 - 1.2}] [expr {$p2_base - 0.2}] [expr {$row_x1 + 1.2}] [expr {$p1_top + 0.2}]
+set base 0.0
+foreach {row_name row} $rows {
+    set wmax [row_wmax $row_name]
+    array unset lower_y
+    set lower_top [stack_positions lower_y [dict get $row below] [expr {$base + ("below" in [dict get $row taps] ? 1.3 : 0.5)}]]
+    set center [expr {$lower_top + 1.0 + $wmax / 2.0}]
+    array unset upper_y
+    set top [stack_positions upper_y [dict get $row above] [expr {$center + $wmax / 2.0 + 1.0}]]
+    set upper_top($row_name) $top
+    set row_center($row_name) $center
+    set row_lower($row_name) [array get lower_y]
+    set row_upper($row_name) [array get upper_y]
+    set row_base($row_name) $base
+    set tap_y($row_name) {}
+    if {"below" in [dict get $row taps]} {lappend tap_y($row_name) [expr {$base + 0.4}]}
+    if {"above" in [dict get $row taps]} {
+        lappend tap_y($row_name) [expr {$top + 0.9}]
+        set top [expr {$top + 0.9}]
+    }
+    set row_top($row_name) [expr {$top + 0.5}]
+    set base [expr {$top + 0.5 + $row_gap}]
+}
+set cell_y_end $base
+
+# ================================================================ devices and stubs
+# Every terminal drops a metal1 stub to its track and a via1 there.
+
+proc track_point {net y x} {
+    global track_x
+    lappend track_x($net,$y) $x
+}
+
+foreach {row_name row} $rows {
+    array unset lower_y
+    array unset upper_y
+    array set lower_y $row_lower($row_name)
+    array set upper_y $row_upper($row_name)
+    set cy $row_center($row_name)
+    foreach unit $row_units_of($row_name) {
+        set kind [dict get $unit kind]
+        set side [dict get $unit side]
+        set gate_y [expr {$side eq "down" ? "lower_y" : "upper_y"}]
+        set column_y [expr {$side eq "down" ? "upper_y" : "lower_y"}]
+        set cx [dict get $unit cx]
+
+        if {$kind eq "diode"} {
+            set cell [generated_cell peakdet_diode sky130_fd_pr__diode_pw2nd_05v5 {}]
+            box values 0 0 0 0
+            getcell $cell child 0 0 parent [grid $cx] [grid $cy]
+            identify [dict get $unit inst]
+            select clear
+            set net [dict get $unit net]
+            set y [set ${gate_y}($net)]
+            rect m1 [expr {$cx - 0.13}] $cy [expr {$cx + 0.13}] $y
+            via1 $cx $y
+            track_point $net $y $cx
+            continue
+        }
+
+        set w [dict get $unit w]
+        set l [dict get $unit l]
+        set pitch [expr {$l + 0.29}]
+        set fingers [dict get $unit fingers]
+        set count [llength $fingers]
+        set cell [device_cell $kind $w $l $side]
+        set pad_offset [lindex $device_origin($cell) 2]
+        set x0 [expr {$cx - ($count - 1) * $pitch / 2.0}]
+        set previous_gate ""
+        set index 0
+        foreach finger $fingers {
+            lassign $finger gate left right
+            set gx [expr {$x0 + $index * $pitch}]
+            place $cell "[dict get $unit inst].$index" $gx $cy
+            set pad_y [expr {$cy + $pad_offset}]
+            set y [set ${gate_y}($gate)]
+            if {$gate eq $previous_gate} {
+                # fingers of one gate share one stub
+                rect m1 [expr {$gx - $pitch}] [expr {$pad_y - 0.085}] $gx [expr {$pad_y + 0.085}]
+            } else {
+                rect m1 [expr {$gx - 0.085}] $pad_y [expr {$gx + 0.085}] $y
+                via1 $gx $y
+                track_point $gate $y $gx
+            }
+            set previous_gate $gate
+            foreach {net x} [list $left [expr {$gx - $pitch / 2.0}] $right [expr {$gx + $pitch / 2.0}]] {
+                set key "[grid $x],[grid $cy]"
+                if {[info exists done($key)]} continue
+                set done($key) 1
+                set y [set ${column_y}($net)]
+                set edge [expr {$side eq "down" ? $cy + $w / 2.0 - 0.1 : $cy - $w / 2.0 + 0.1}]
+                rect m1 [expr {$x - 0.115}] $edge [expr {$x + 0.115}] $y
+                via1 $x $y
+                track_point $net $y $x
+            }
+            incr index
+        }
+    }
+}
+
+# ================================================================ resistors
+# The kit's 0.35 um bars turned so that their heads face the rows. XRl is
+# two 22 um bars joined at the far end, its na and nr heads on the two
+# channel tracks. XRcs and XRnr are one bar each in a second ring, on
+# N2's lower ncs and nrs tracks, their far heads on the ring (vss).
+
+proc resistor {name inst bars length head_y1 head_y2 x_left} {
+    global track_pitch
+    set cell [generated_cell $name sky130_fd_pr__res_high_po_0p35 \
+        [list w 0.35 l $length nx $bars viagb 100 viagt 100]]
+    set res_y [expr {($head_y1 + $head_y2) / 2.0}]
+    set ring [expr {$length / 2.0 + 2.73}]
+    set res_x [expr {$x_left + $ring}]
+    box values 0 0 0 0
+    getcell $cell 90 child 0 0 parent [grid $res_x] [grid $res_y]
+    identify $inst
+    select clear
+    return [list $res_x $res_y [expr {$length / 2.0 + 1.0}] $ring]
+}
+
+array set channel_y $row_upper(N2)
+array set n2_lower_y $row_lower(N2)
+
+lassign [resistor peakdet_rl XRl 2 $l_rl $channel_y(na) $channel_y(nr) $res_x0] res_x res_y head ring
+set left [expr {$res_x - $head}]
+set right [expr {$res_x + $head}]
+rect m1 [expr {$right - 0.15}] $channel_y(na) [expr {$right + 0.15}] $channel_y(nr)
+foreach net {na nr} {
+    via1 $left $channel_y($net)
+    track_point $net $channel_y($net) $left
+}
+
+lassign [resistor peakdet_rs XRcs 2 $l_rs $n2_lower_y(ncs) $n2_lower_y(nrs) $res_x0] res_x res_y head ring
+set left [expr {$res_x - $head}]
+set right [expr {$res_x + $head}]
+foreach net {ncs nrs} {
+    via1 $left $n2_lower_y($net)
+    track_point $net $n2_lower_y($net) $left
+    rect m1 $right [expr {$n2_lower_y($net) - 0.15}] [expr {$res_x + $ring - 0.1}] [expr {$n2_lower_y($net) + 0.15}]
+}
+
+# ================================================================ tracks
+# A track runs between its outermost vias, and on to its lane. Nets with no
+# lane that sit in two stacks of a row join there through a metal3 riser at
+# their first column.
+
+set riser_nets {m1 nc nr na tail}
+foreach key [lsort [array names track_x]] {
+    lassign [split $key ,] net y
+    if {$net in $riser_nets} {lappend riser_y($net) $y}
+}
+foreach net $riser_nets {
+    set ys [lsort -real -unique $riser_y($net)]
+    set riser_x($net) [lindex [lsort -real $track_x($net,[lindex $ys 0])] 0]
+    foreach y $ys {
+        lappend track_x($net,$y) $riser_x($net)
+        via2 $riser_x($net) $y
+    }
+    set x $riser_x($net)
+    rect m3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
+}
+
+foreach key [array names track_x] {
+    lassign [split $key ,] net y
+    set xs $track_x($key)
+    if {[info exists lane_of($net)]} {
+        set lane $lane_of($net)
+        lappend xs $lane_x($lane)
+        lane_via $lane $y
+        if {$net eq "vss"} {
+            lappend xs $lane_x(vss.b)
+            lane_via vss.b $y
+        }
+    }
+    set xs [lsort -real $xs]
+    rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.13}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.13}]
+}
+
+# Shields: vss tracks listed in a stack with no device on them span the row.
+foreach {row_name row} $rows {
+    foreach {stack_name stack} [list lower $row_lower($row_name) upper $row_upper($row_name)] {
+        foreach {net y} $stack {
+            if {$net eq "vss" && ![info exists track_x(vss,$y)]} {
+                set track_x(vss,$y) {}
+                rect m2 [expr {$lane_x(vss) - 0.2}] [expr {$y - 0.13}] [expr {$row_end($row_name) + 0.2}] [expr {$y + 0.13}]
+                lane_via vss $y
+                lane_via vss.b $y
+            }
+        }
+    }
+}
+
+# ================================================================ taps and wells
+foreach {row_name row} $rows {
+    set kind [expr {[dict get $row type] eq "n" ? "p" : "n"}]
+    set rail [expr {$kind eq "p" ? "vss" : "vdd"}]
+    set first [lindex $row_units_of($row_name) 0]
+    set x1 [expr {[dict get $first cx] - [dict get $first half]}]
+    foreach y $tap_y($row_name) {
+        tap_strip $kind [expr {$x1 - 0.5}] [expr {$row_end($row_name) + 0.5}] $y
+        rect m1 [expr {$lane_x($rail) - 0.2}] [expr {$y - 0.145}] [expr {$x1 - 0.5}] [expr {$y + 0.145}]
+        via1 $lane_x($rail) $y
+        lane_via $rail $y
+        if {$rail eq "vss"} {
+            via1 $lane_x(vss.b) $y
+            lane_via vss.b $y
+        }
+    }
+}
+
+# One nwell over both PMOS rows, from P1's diffusion up to P2's top tap.
+set p1_bottom [expr {$row_center(P1) - [row_wmax P1] / 2.0 - 0.6}]
+set p1_first [lindex $row_units_of(P1) 0]
+set p1_x1 [expr {[dict get $p1_first cx] - [dict get $p1_first half] - 1.2}]
+rect nwell $p1_x1 $p1_bottom [expr {$row_end(P1) + 1.2}] [expr {$row_top(P1) + 0.2}]
+rect nwell [expr {$row_x0 - 1.2}] [expr {$row_top(P1) - 0.2}] [expr {$row_end(P2) + 1.2}] [expr {$row_top(P2) + 0.2}]
 
 # ================================================================ hold capacitor
-# Four 22 um units in the middle of a 4 x 4 array. The twelve dummies round
-# the edge have both plates on vss. One metal3 sheet is every bottom plate,
-# and metal5 joins the four top plates.
-set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 22 l 22}]
-cellname create peakdet_ch
-pushstack peakdet_ch
-units internal
-sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
-units microns
-popstack
-
-set cap_pitch_x 25.0
-set cap_pitch_y 23.5
-set cap_x0 [expr {$row_x1 + 20.0}]
-set cap_y0 11.5
+set cap_y0 [expr {$cell_y_end / 2.0 - $cap_pitch_y / 2.0}]
 set unit 1
-foreach j {0 1 2 3} {
-    foreach i {0 1 2 3} {
+set cap_centres {}
+foreach j {0 1} {
+    foreach i {0 1} {
         set cx [expr {$cap_x0 + $i * $cap_pitch_x}]
         set cy [expr {$cap_y0 + $j * $cap_pitch_y}]
-        set real [expr {$i in {1 2} && $j in {1 2}}]
         box values 0 0 0 0
-        getcell peakdet_ch child 0 0 parent [grid $cx] [grid $cy]
-        if {$real} {
-            identify XCh$unit
-            incr unit
-            via4 [expr {$cx - 0.73}] $cy 4.0
-        } else {
-            identify DCh${i}${j}
-            rect m4 [expr {$cx + 9.9}] [expr {$cy - 10.0}] [expr {$cx + 11.6}] [expr {$cy + 10.0}]
-        }
+        getcell $cap_cell child 0 0 parent [grid $cx] [grid $cy]
+        identify XCh$unit
         select clear
+        incr unit
+        via4 [expr {$cx - 0.73}] $cy 4.0
+        lappend cap_centres [list $cx $cy]
     }
 }
-set sheet_x1 [expr {$cap_x0 - 15.0}]
-set sheet_y1 [expr {$cap_y0 - 11.4}]
-set sheet_x2 [expr {$cap_x0 + 3 * $cap_pitch_x + 12.1}]
-set sheet_y2 [expr {$cap_y0 + 3 * $cap_pitch_y + 11.4}]
+set sheet_x1 [expr {$cap_x0 - 14.5}]
+set sheet_y1 [expr {$cap_y0 - 14.0}]
+set sheet_x2 [expr {$lane_x(vss) + 0.2}]
+set sheet_y2 [expr {$cap_y0 + $cap_pitch_y + 14.0}]
 rect m3 $sheet_x1 $sheet_y1 $sheet_x2 $sheet_y2
 
-# top plates to the hold lane
-set hold_y [expr {$cap_y0 + 1.5 * $cap_pitch_y}]
-rect m5 [expr {$cap_x0 + $cap_pitch_x - 3.0}] [expr {$cap_y0 + $cap_pitch_y - 3.0}] \
-    [expr {$cap_x0 + 2 * $cap_pitch_x + 1.6}] [expr {$cap_y0 + 2 * $cap_pitch_y + 3.0}]
-rect m5 [expr {$lane_x(hold) - 1.0}] [expr {$hold_y - 1.0}] [expr {$cap_x0 + $cap_pitch_x}] [expr {$hold_y + 1.0}]
+# narrow edge, 1.5 um out from the top plates
+set edge_x1 [expr {$cap_x0 - 11.535 - 1.5}]
+set edge_x2 [expr {$cap_x0 + $cap_pitch_x + 11.91 + 1.5}]
+set edge_y1 [expr {$cap_y0 - 11.2 - 1.5}]
+set edge_y2 [expr {$cap_y0 + $cap_pitch_y + 11.2 + 1.5}]
+set edge_w 0.6
+rect m4 [expr {$edge_x1 - $edge_w}] [expr {$edge_y1 - $edge_w}] $edge_x1 [expr {$edge_y2 + $edge_w}]
+rect m4 $edge_x2 [expr {$edge_y1 - $edge_w}] [expr {$edge_x2 + $edge_w}] [expr {$edge_y2 + $edge_w}]
+rect m4 $edge_x1 [expr {$edge_y1 - $edge_w}] $edge_x2 $edge_y1
+rect m4 $edge_x1 $edge_y2 $edge_x2 [expr {$edge_y2 + $edge_w}]
+foreach y [list $edge_y1 $edge_y2] {
+    set yc [expr {$y == $edge_y1 ? $y - $edge_w / 2.0 : $y + $edge_w / 2.0}]
+    foreach x [list [expr {$edge_x1 + 2.0}] [expr {($edge_x1 + $edge_x2) / 2.0}] [expr {$edge_x2 - 2.0}]] {
+        via3 $x $yc
+    }
+}
+
+# top plates to the hold lane over metal5
+set hold_y [expr {$cap_y0 + $cap_pitch_y / 2.0}]
+rect m5 [expr {$cap_x0 - 3.0}] [expr {$cap_y0 - 3.0}] [expr {$cap_x0 + $cap_pitch_x + 1.6}] [expr {$cap_y0 + $cap_pitch_y + 3.0}]
+rect m5 [expr {$cap_x0 + $cap_pitch_x}] [expr {$hold_y - 1.0}] [expr {$lane_x(hold) + 1.0}] [expr {$hold_y + 1.0}]
 via4 $lane_x(hold) $hold_y 1.2
 rect m4 [expr {$lane_x(hold) - 0.8}] [expr {$hold_y - 0.8}] [expr {$lane_x(hold) + 0.8}] [expr {$hold_y + 0.8}]
 via3 $lane_x(hold) $hold_y
 set lane_lo(hold) [expr {min($lane_lo(hold), $hold_y)}]
 set lane_hi(hold) [expr {max($lane_hi(hold), $hold_y)}]
 
-# bottom plates to the vss lane
-set sheet_via_x [expr {$cap_x0 - 13.6}]
-set vss_y [expr {$cap_y0 + 0.5 * $cap_pitch_y}]
-rect m4 [expr {$lane_x(vss) - 0.3}] [expr {$vss_y - 0.6}] [expr {$sheet_via_x + 0.8}] [expr {$vss_y + 0.6}]
-foreach dy {-0.3 0.3} {
-    via3 $sheet_via_x [expr {$vss_y + $dy}]
-}
-via3 $lane_x(vss) $vss_y
-set lane_lo(vss) [expr {min($lane_lo(vss), $vss_y)}]
-set lane_hi(vss) [expr {max($lane_hi(vss), $vss_y)}]
-
 # ================================================================ lanes and ports
-foreach net $lanes {
-    if {$lane_hi($net) < $lane_lo($net)} {
-        error "lane $net joins nothing"
+# Lanes end at their last via, so that no metal runs on past a gate's
+# connection.
+foreach lane [concat $left_lanes $right_lanes] {
+    if {$lane_hi($lane) < $lane_lo($lane)} {
+        error "lane $lane joins nothing"
     }
-    set x $lane_x($net)
-    set y2 [expr {$net in $ports ? max($lane_hi($net), $p1_top) + 1.0 : $lane_hi($net) + 0.3}]
-    rect m3 [expr {$x - 0.2}] [expr {$lane_lo($net) - 0.3}] [expr {$x + 0.2}] $y2
-    if {$net in $ports} {
+    set x $lane_x($lane)
+    set y1 [expr {$lane_lo($lane) - 0.3}]
+    set y2 [expr {$lane_hi($lane) + 0.3}]
+    rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    if {$lane in $ports} {
         box values [grid [expr {$x - 0.2}]] [grid [expr {$y2 - 0.6}]] [grid [expr {$x + 0.2}]] [grid $y2]
-        label $net c metal3
+        label $lane c metal3
     }
 }
-
-rect m3 [expr {$riser_x - 0.2}] [expr {$lane_lo(na) - 0.3}] [expr {$riser_x + 0.2}] [expr {$lane_hi(na) + 0.3}]
 
 # ================================================================ output
 select top cell

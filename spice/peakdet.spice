@@ -83,6 +83,12 @@ XMwk   nsa   ib    vss   vss   sky130_fd_pr__nfet_01v8     w=6    l=1    ad=1.74
 XMsc   hold  clear nsc   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMst   nsc   ib    vss   vss   sky130_fd_pr__nfet_01v8     w=6    l=1    ad=1.74  as=1.74  pd=12.58 ps=12.58  m=3
 
+* ---------------------------------------------------------------- antenna diodes
+* The kit's smallest diode beside each gate driven only from a port
+XDcharge vss  charge      sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+XDarm    vss  arm         sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+XDclear  vss  clear       sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+
 * ---------------------------------------------------------------- hold capacitor
 * four 1 pF units, bottom plates on vss
 XCh1   hold  vss         sky130_fd_pr__cap_mim_m3_1  w=22   l=22
