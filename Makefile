@@ -46,12 +46,21 @@ build/port_cells.spice: scripts/kit_cells.tcl scripts/kit.tcl
 # ---------------------------------------------------------------- layout
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/peakdet.gds
+layout: build/layout/peakdet.gds build/layout/peakdet.antenna build/port_cells.spice
 
 build/layout/peakdet.gds: layout/peakdet.tcl
 	mkdir -p build/layout
 	PEAKDET_GDS=$@ magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/peakdet.tcl > build/layout/peakdet.log 2>&1
 	@grep '^peakdet bounding box' build/layout/peakdet.log
+
+# signoff runs no antenna rules, so Magic's own check on the extracted cell
+# stands in, and any violation fails the build.
+build/layout/peakdet.antenna: build/layout/peakdet.gds scripts/antenna.tcl
+	cd build/layout && CELL=peakdet magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+	    ../../scripts/antenna.tcl > peakdet.antenna.log 2>&1
+	@grep '^antenna violations' build/layout/peakdet.antenna.log
+	@grep -q '^antenna violations 0$$' build/layout/peakdet.antenna.log
+	touch $@
 
 # ---------------------------------------------------------------- benches
 # One bench at one corner while designing: make bench BENCH=droop CORNER=ff_hot

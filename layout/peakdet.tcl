@@ -613,7 +613,7 @@ foreach key [array names track_x] {
         }
     }
     set xs [lsort -real $xs]
-    rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.13}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.13}]
+    rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.19}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.19}]
 }
 
 # Shields: vss tracks listed in a stack with no device on them span the row.
@@ -622,7 +622,7 @@ foreach {row_name row} $rows {
         foreach {net y} $stack {
             if {$net eq "vss" && ![info exists track_x(vss,$y)]} {
                 set track_x(vss,$y) {}
-                rect m2 [expr {$lane_x(vss) - 0.2}] [expr {$y - 0.13}] [expr {$row_end($row_name) + 0.2}] [expr {$y + 0.13}]
+                rect m2 [expr {$lane_x(vss) - 0.2}] [expr {$y - 0.19}] [expr {$row_end($row_name) + 0.2}] [expr {$y + 0.19}]
                 lane_via vss $y
                 lane_via vss.b $y
             }
