@@ -132,6 +132,71 @@ Magic's full rules reported LU.3 on the PMOS rows, whose top tap lay
 more than 15 µm from the lowest p-diffusion. Each PMOS row now has a tap
 on both sides.
 
+2.10 Detector redrawn for the folded-cascode loop
+-------------------------------------------------
+
+The layout script no longer matched the folded-cascode schematic and was
+redrawn. Every size is in one table at the head of layout/peakdet.tcl.
+The input pair, the folding sinks, the PMOS mirror and the charger mirror
+are each one diffusion, dummy-A-B-B-A-dummy, each letter two fingers
+around its drain. The input pair's dummies have every terminal on tail,
+because a vdd column would short the tail. XMc1 with XMc2 and XMcs with
+XMnr share no terminal, so each is drawn as two mirrored units side by
+side. XMm2's drains sit over XMqa, between XMc2 and XMcs, and XRl's head
+is one track above, so na is a short metal2 track with three metal3 vias.
+hold lies between two vss lanes on the quiet side of the rows, the
+switching lanes are on the far side, and every track stack has a vss
+track between hold or fb and its switching tracks. Port lanes end at
+their last via. Kit antenna diodes sit beside XMsc, XMan and XMsn on
+clear, arm and charge, and the schematic carries them. The hold
+capacitor is a 2 x 2 array of 22 um units inside a 0.6 um metal4 edge on
+vss.
+
+The extracted cell is 137.6 x 99.1 um with 83 devices. Its wiring, from
+the extraction that the benches simulate, is given below.
+
+=====================================  ==========
+Capacitance (extracted)                fF
+=====================================  ==========
+na, total wiring                       8.4
+hold to vss                            218.4
+of it, metal4 over metal3 under MIM    156.9
+hold to nw                             1.17
+hold to chb, arm, clear, armb          0.18, 0.07, 0.07, 0.01
+hold to charge, in                     below 0.01
+fb to in                               1.05
+fb to charge, chb, arm, armb, clear    below 0.01
+=====================================  ==========
+
+The metal4 over metal3 figure is the top plates' area over the bottom
+plate, 1868 um2, at 84 aF/um2. It flatters both the phase margin and
+the hold-edge step.
+
+The benches on the extracted netlist gave the figures below, with the
+schematic's beside them.
+
+==================  ========  ==========  ==========
+Bench and figure    Corner    Extracted   Schematic
+==================  ========  ==========  ==========
+peakdet_stability   tt        56.8 deg    63.4 deg
+peakdet_stability   sf_cold   55.5 deg    62.3 deg
+peakdet_stability   ff_hot    53.6 deg    60.4 deg
+peakdet_stability   ss_cold   61.1 deg    67.2 deg
+hold_step_mv        tt        0.23        0.04 to 0.07
+hold_step_mv        ff_hot    0.29        0.04 to 0.07
+droop_mv            tt        0.0005
+droop_mv            ff_hot    0.0031
+hold_disturb_mv     tt        0.56        0.24 to 0.53
+hold_disturb_mv     ff_hot    0.74        0.24 to 0.53
+window_droop_mv     tt        0.0014      0.19 or less
+window_droop_mv     ff_hot    0.0067      0.19 or less
+==================  ========  ==========  ==========
+
+Every row is met, but the margin at ff_hot is under the 55 deg target
+and the hold-edge step at ff_hot is within 0.02 mV of its 0.3 mV limit.
+Moving nw next to XMsw's diffusion in the top row did not change hold to
+nw and raised the ff_hot step to 0.35 mV, so that change was not kept.
+
 3. Bias, discriminator and sequencer
 ====================================
 
