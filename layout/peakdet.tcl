@@ -33,13 +33,14 @@ set sizes {
     XMpr    p       8      1      1        1
     XMnr    nl      2      0.5    1        1
     XMcs    nl      2      0.5    1        1
-    XMpd    pl      24     1      4        1
-    XMch    pl      24     1      4        1
+    XMpd    pl      16     0.75   4        1
+    XMch    pl      16     0.75   4        1
     XMfg    nl      4      0.5    1        1
     XMfs    n       1.5    1      1        1
     XMsn    n       0.42   0.15   1        1
     XMsp    p       0.84   0.15   1        1
     XMsw    p       6      0.35   1        1
+    XMsd    p       4      0.35   1        1
     XMqa    n       0.42   0.5    1        1
     XMqc    p       0.42   0.5    1        1
     XMan    n       0.42   0.15   1        1
@@ -305,6 +306,7 @@ set rows {
             {dev XMpb vbp {vbp vdd}}
             {dev XMpc vbp {vdd vcn}}
             {dev XMsw chb {hold nw}}
+            {dev XMsd charge {hold hold}}
             {dev XMsp charge {chb vdd}}
             {dev XMap arm {armb vdd}}
         }

@@ -47,12 +47,12 @@ XRl    na    nr    vss   sky130_fd_pr__res_high_po   w=0.35 l=44
 * The charger mirrors a PMOS diode on vdd, so its gate follows supply ripple.
 * XMcs is small to keep the pole at na far above the crossover. Its 5 kOhm
 * degeneration holds the loop gain nearly flat from the 10 uA sink to a
-* 40 uA rise. lvt halves keep 40 uA in saturation at 1.62 V, and l = 1
+* 40 uA rise. lvt halves keep 40 uA in saturation at 1.62 V, and l = 0.75
 * keeps the mirror ratio as nw moves with the hold level.
 XMcs   nc    na    ncs   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XRcs   ncs   vss   vss   sky130_fd_pr__res_high_po   w=0.35 l=5.5
-XMpd   nc    nc    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=24   l=1    ad=6.96  as=6.96  pd=48.58 ps=48.58
-XMch   nw    nc    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=24   l=1    ad=6.96  as=6.96  pd=48.58 ps=48.58
+XMpd   nc    nc    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=16   l=0.75 ad=4.64  as=4.64  pd=32.58 ps=32.58
+XMch   nw    nc    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt w=16   l=0.75 ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 * ---------------------------------------------------------------- window switch
 * A PMOS cascode on the charger, open in HOLD. Its gate sits at vgw, an
@@ -63,6 +63,10 @@ XMfs   vgw   ib    vss   vss   sky130_fd_pr__nfet_01v8     w=1.5  l=1    ad=0.44
 XMsn   chb   charge vgw  vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42
 XMsp   chb   charge vdd  vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
 XMsw   hold  chb   nw    vdd   sky130_fd_pr__pfet_01v8     w=6    l=0.35 ad=1.74  as=1.74  pd=12.58 ps=12.58
+
+* Half-width dummy on hold, gated by charge, whose overlap takes back the
+* charge that chb's rise couples into hold at the hold edge.
+XMsd   hold  charge hold vdd   sky130_fd_pr__pfet_01v8     w=4    l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ---------------------------------------------------------------- hold clamps
 * In HOLD the amplifier output and the charger gate are clamped, so
