@@ -132,7 +132,77 @@ Magic's full rules reported LU.3 on the PMOS rows, whose top tap lay
 more than 15 µm from the lowest p-diffusion. Each PMOS row now has a tap
 on both sides.
 
-2.10 Detector redrawn for the folded-cascode loop
+2.10 Held value disturbed in HOLD
+---------------------------------
+
+A 12.5 p.e. pulse arriving 90 ns after the hold edge moved the held
+output 4.28 mV at tt and 4.99 mV at ff_hot with 1 p.e. held
+(peakdet_hold, schematic). Behind the open window switch the amplifier
+and charger kept following the input, so na, nc and nw swung rail to
+rail and coupled into hold and fb. In HOLD the amplifier output na is
+now clamped to vss by XMqa and the charger gate nc to vdd by XMqc, and
+the weak sink holds nw at vss. The same bench then gave 0.24 to 0.53 mV
+on the schematic. What remains is the input pair's own charge: a pulse
+above the held level moves the whole tail current into XMp2, whose gate
+is hold. A stronger na clamp (2/0.15 µm) kept the folding node f2 from
+moving and cut the figure by 0.1 mV at ff_hot, but it moved f2 at the
+hold edge and raised the hold-edge step from 0.06 to 0.22 mV, so the
+weak clamp was kept.
+
+2.11 Window switch conducting backwards
+---------------------------------------
+
+A full-scale peak held through 2.5 µs of WINDOW fell 2.85 mV at ff_hot
+and 13.8 mV at fs, 70 °C, 1.62 V (peakdet_hold, schematic). Once the
+input falls below the peak the weak sink pulls nw to vss, and XMsw,
+whose gate was at 0 V, conducted from a 0.75 V hold in subthreshold.
+Its gate in the window now sits at vgw, an NMOS follower's drop under
+hold, so that hold never exceeds the gate by more than about 0.5 V. A
+standard-vt follower left 7.0 mV at the fs crossing, because its drop
+there is 0.7 V. The lvt follower (XMfg, 4/0.5 µm at 2.5 µA) gave
+0.19 mV there and under 0.01 mV at the four corners.
+
+2.12 Loop amplifier out of headroom at the fs crossing
+------------------------------------------------------
+
+At fs, 70 °C, 1.62 V the detector held its pedestal 34 mV under the
+input (peakdet_stability at 0.25 V, schematic), and the loop crossed at
+4 MHz. XMp2 sat at Vsd 0.11 V against Vdsat 0.22 V. The pair's drains
+must sit at the charger driver's gate, about 0.65 V, while the tail sits
+only one lvt Vsg (0.51 V) above a 0.25 V input. Widening the pair moves
+Vsg and Vdsat together, so it cannot help. The pair now folds into NMOS
+sinks at about 0.25 V with NMOS cascodes and a PMOS mirror above them,
+and the offset at that crossing fell to 0.6 mV.
+
+2.13 Phase margin falling with the tracking current
+---------------------------------------------------
+
+The folded amplifier's higher output resistance left 1° to 27° with the
+80 kΩ load. With 40 kΩ the margin was 44° to 56°, and the tracking
+crossover was twice the armed one because XMcs's gm grows with the
+charger current. A 5 kΩ source resistor on XMcs, and the same on the
+replica XMnr, holds the loop gain nearly flat from 10 to 40 µA and gave
+70° to 74° on the schematic at tt, sf_cold and the sf and fs crossings. The 40 µA
+tracking case then could not be carried at ss_cold, where the standard
+PMOS charger diode needed 1.22 V of Vsg and left XMcs in triode, so the
+charger mirror is lvt. Its short devices copied 10.9 µA into the charger
+at 0.25 V and 13.1 µA at 0.75 V as nw moved, which moved the armed
+offset by 3.4 mV over the range at ss_cold. At 16/0.75 µm the change is
+2.4 mV, nearly linear in the level, and the least margin on the
+schematic is 67.6° (ff_hot) to 73.0° (ss_cold) at the four corners.
+
+2.14 Weak sink out of saturation
+--------------------------------
+
+At the 0.25 V pedestal the weak sink XMwk (2/1 µm) sat 50 mV out of
+saturation at fs, 70 °C, 1.62 V and carried 7.8 of its 10 µA, because
+XMsa dropped 60 mV. Every NMOS mirror on ib is now built of 6/1 µm
+units and XMsa is 2/0.5 µm, and the stability bench prints the sink's
+Vds - Vdsat with the armed loop at the 3 sigma low pedestal (0.21 V):
+78.8 to 98.7 mV at the four corners (extracted) and 66.5 mV at fs,
+70 °C, 1.62 V (schematic).
+
+2.15 Detector redrawn for the folded-cascode loop
 -------------------------------------------------
 
 The layout script no longer matched the folded-cascode schematic and was
@@ -148,12 +218,12 @@ hold lies between two vss lanes on the quiet side of the rows, the
 switching lanes are on the far side, and every track stack has a vss
 track between hold or fb and its switching tracks. Port lanes end at
 their last via. Kit antenna diodes sit beside XMsc, XMan and XMsn on
-clear, arm and charge, and the schematic carries them. The hold
-capacitor is a 2 x 2 array of 22 um units inside a 0.6 um metal4 edge on
-vss.
+clear, arm and charge, and the schematic carries them. Magic's antenna
+check, which make layout now runs, finds no violation on this drawing
+and 21 on the earlier one. The hold capacitor is a 2 x 2 array of
+22 µm units inside a 0.6 µm metal4 edge on vss.
 
-The extracted cell is 137.6 x 99.1 um with 83 devices. Its wiring, from
-the extraction that the benches simulate, is given below.
+The extracted wiring of the first redraw is given below.
 
 =====================================  ==========
 Capacitance (extracted)                fF
@@ -169,33 +239,30 @@ fb to charge, chb, arm, armb, clear    below 0.01
 =====================================  ==========
 
 The metal4 over metal3 figure is the top plates' area over the bottom
-plate, 1868 um2, at 84 aF/um2. It flatters both the phase margin and
-the hold-edge step.
+plate, 1868 µm², at 84 aF/µm², which the top plate shields in silicon.
+The drawn detector's stability deck repeats its sweep with it taken out.
 
-The benches on the extracted netlist gave the figures below, with the
-schematic's beside them.
+2.16 Hold-edge step on the drawn detector
+-----------------------------------------
 
-==================  ========  ==========  ==========
-Bench and figure    Corner    Extracted   Schematic
-==================  ========  ==========  ==========
-peakdet_stability   tt        56.8 deg    63.4 deg
-peakdet_stability   sf_cold   55.5 deg    62.3 deg
-peakdet_stability   ff_hot    53.6 deg    60.4 deg
-peakdet_stability   ss_cold   61.1 deg    67.2 deg
-hold_step_mv        tt        0.23        0.04 to 0.07
-hold_step_mv        ff_hot    0.29        0.04 to 0.07
-droop_mv            tt        0.0005
-droop_mv            ff_hot    0.0031
-hold_disturb_mv     tt        0.56        0.24 to 0.53
-hold_disturb_mv     ff_hot    0.74        0.24 to 0.53
-window_droop_mv     tt        0.0014      0.19 or less
-window_droop_mv     ff_hot    0.0067      0.19 or less
-==================  ========  ==========  ==========
+The first redraw stepped the hold node 0.23 mV at tt and 0.29 mV at
+ff_hot across the hold edge (peakdet_droop, extracted), against 0.04 to
+0.07 mV on the schematic. Saved nets showed chb rising 1.98 V while every
+other node near hold moved less than 0.2 V, so the rise of XMsw's gate
+coupled about 0.6 fF into hold. A PMOS dummy XMsd with both diffusions
+on hold and its gate on charge, which falls at the same edge, takes the
+charge back. At 3 µm the ff_hot step was 0.16 mV, at 5 µm -0.16 mV at
+full scale, and at 4 µm it is 0.06 mV or less at the four corners.
 
-Every row is met, but the margin at ff_hot is under the 55 deg target
-and the hold-edge step at ff_hot is within 0.02 mV of its 0.3 mV limit.
-Moving nw next to XMsw's diffusion in the top row did not change hold to
-nw and raised the ff_hot step to 0.35 mV, so that change was not kept.
+2.17 Droop read over a scaled part of HOLD
+------------------------------------------
+
+The droop row skipped the 200 ns after the hold edge and scaled the rest
+to 2.5 µs, while the hold node settles exponentially after the edge. It
+now reads the held output from 10 ns after the hold edge to the last
+nanosecond of HOLD (2489 ns), unscaled, at 1 and 12.5 p.e., and the
+drawn detector's droop bench does the same on the hold node from 30 ns
+after the edge.
 
 3. Bias, discriminator and sequencer
 ====================================
