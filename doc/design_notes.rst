@@ -132,6 +132,68 @@ Magic's full rules reported LU.3 on the PMOS rows, whose top tap lay
 more than 15 µm from the lowest p-diffusion. Each PMOS row now has a tap
 on both sides.
 
+2.10 Buffer input pair in triode at the pedestal
+------------------------------------------------
+
+At fs, 70 °C and 1.62 V (crossing fs_70c_1v62) the buffer's input pair
+was in triode at the bottom of the held range. With 0.21 V at the input,
+the pedestal's 3σ low end, XMp1 had a Vsd of 0.151 V against a Vdsat of
+0.200 V. The pair's threshold there is 0.364 V (0.613 V at tt), so its
+sources sat at 0.74 V, while the 12/0.5 µm lvt mirror held the
+first-stage nodes near 0.58 V. The outbuf_range bench (buffer alone,
+schematic) gave a pair margin of −49.3 mV, an offset of 5.69 mV at
+0.21 V and a gain error of 3.33 mV over 0.25 to 0.75 V, against the
+buffer's 1 mV share of the INL budget. Where the pair was saturated the
+loop gain was still only 55 to 58 dB, so the gain error was 1.03 mV at
+ff_hot and 1.24 mV at ff_70c_1v62.
+
+The mirror is now 64/0.6 µm and XMcs ten units of the same, so the
+first-stage nodes sit lower and the second stage has more gain. The pair
+is 24/0.6 µm. The longer pair adds gain, and the extra width lowers its
+Vsg, so the tail keeps its headroom at 0.75 V and ss_cold (6.0 mV,
+against 9.3 mV before). The pair's gate area is kept small on purpose.
+Its sources follow vdd through the body effect, and its gate couples that
+ripple into the hold node. At tt a 100 mVpp, 100 MHz supply ripple put
+0.40 mVpp on the hold node with the 16/0.5 µm pair, 0.71 mVpp with
+24/0.6 µm and 1.66 mVpp with 48/0.7 µm. The new sizes alone raised the
+ripple at out from 1.91 to 2.18 mVpp at tt. Most of it comes from vbp,
+which lagged vdd by 2.4 mVpp across the load's gate, and a 0.5 pF MIM
+capacitor from vbp to vdd (XCbp) brings that to 0.9 mVpp. Cc, Rz, the
+tail and the load are unchanged.
+
+The table gives the pair margin, the offset at 0.21 V and the gain error
+from the outbuf_range bench, schematic netlist, before and after the
+change.
+
+============  ===============  ===============  ===============
+Corner        Pair margin      Offset, 0.21 V   Gain error
+              (mV)             (mV)             (mV)
+============  ===============  ===============  ===============
+tt            210.3 to 315.2   0.71 to 0.42     0.67 to 0.52
+ss_cold       285.1 to 380.4   0.39 to 0.25     0.46 to 0.39
+ff_hot        110.2 to 228.8   1.53 to 0.75     1.03 to 0.62
+sf_cold       442.3 to 537.1   0.26 to 0.16     0.54 to 0.46
+ff_70c_1v62   63.9 to 180.4    1.90 to 0.79     1.24 to 0.65
+ss_70c_1v98   239.9 to 352.8   0.65 to 0.37     0.65 to 0.50
+sf_0c_1v98    442.3 to 537.1   0.26 to 0.16     0.54 to 0.46
+sf_70c_1v62   299.1 to 407.0   0.50 to 0.28     0.57 to 0.45
+fs_0c_1v98    89.6 to 195.8    1.35 to 0.65     0.94 to 0.57
+fs_70c_1v62   −49.3 to 69.5    5.69 to 1.36     3.33 to 0.92
+ss_fast_rc    190.8 to 301.7   0.68 to 0.37     0.64 to 0.48
+ff_slow_rc    204.4 to 307.7   0.84 to 0.50     0.72 to 0.54
+============  ===============  ===============  ===============
+
+The buffer's phase margin in the stability bench (schematic) fell from
+89.9 to 102.1° to 74.3 to 88.4° over the four corners and eight
+crossings, least at ss_fast_rc, and 75.2° at sf_cold. Settling from
+0.25 to 0.75 V to within 0.5 mV into 2 pF takes 25 to 39 ns, the supply
+current is unchanged (0.247 mA at tt), and the ripple at out in
+outbuf_range is 1.54 to 1.83 mVpp, against 1.77 to 1.98 mVpp before. In
+the ripple bench the pedestal shift at sf_cold is 2.76 mV, against
+3.11 mV before. The drawn
+detector's loop, which has the buffer as its load, keeps 48.8° at tt and
+39.1° at sf_cold (peakdet_stability, extracted netlist).
+
 3. Bias, discriminator and sequencer
 ====================================
 
