@@ -310,7 +310,7 @@ set rows {
             {dev XMsp charge {chb vdd}}
             {dev XMap arm {armb vdd}}
         }
-        below {charge arm chb vss vbp fb in tail}
+        below {charge arm chb vss fb vbp in tail}
         above {tail f1 f2 vdd vcn vbp nw chb armb vss hold}}
 }
 
