@@ -4,6 +4,9 @@
 * ------------------------------------------------------------------------
 
 .include bench/fixture.spice
+
+* The kit clock buffer stays on clk, because the timing rows read the
+* sequence through it.
 .include bench/sequencer_cosim.spice
 .save v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.sh) v(xdut.hold) v(out)
 +     v(xdut.xseq.unknown)

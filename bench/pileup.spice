@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------
 
 .include bench/fixture.spice
-.include bench/sequencer_cosim.spice
+.include bench/sequencer_cosim_direct.spice
 .save v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.sh) v(xdut.hold) v(out)
 +     v(xdut.xseq.unknown)
 

@@ -4,6 +4,9 @@
 * ------------------------------------------------------------------------
 
 .include bench/fixture.spice
+
+* The kit clock buffer stays on clk, so that the supply ripple moves the
+* clock edges through the cells.
 .include bench/sequencer_cosim.spice
 .save v(vdd_dc) v(trig) v(xdut.charge) v(xdut.clear) v(valid) v(xdut.sh) v(xdut.hold) v(out)
 +     v(xdut.xseq.unknown)

@@ -44,17 +44,21 @@ proc simulate {name path} {
     return $text
 }
 
-# The logic view with the project's root written in, since no sign-off
-# deck substitution reaches a command bench's own decks.
+# The logic view and its gates with the project's root written in, since no
+# sign-off deck substitution reaches a command bench's own decks.
 proc cosim_view {root} {
-    set handle [open [file join $root bench sequencer_cosim.spice] r]
-    set text [read $handle]
-    close $handle
-    set text [string map [list {$ROOT} $root build/port_cells.spice $root/build/port_cells.spice] $text]
-    set path [file join $::run_dir sequencer_cosim.spice]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
+    set logic [file join $::run_dir sequencer_logic.spice]
+    set names [list {$ROOT} $root build/port_cells.spice $root/build/port_cells.spice \
+        bench/sequencer_logic.spice $logic]
+    foreach name {sequencer_logic sequencer_cosim} {
+        set handle [open [file join $root bench $name.spice] r]
+        set text [read $handle]
+        close $handle
+        set path [file join $::run_dir $name.spice]
+        set handle [open $path w]
+        puts -nonewline $handle [string map $names $text]
+        close $handle
+    }
     return $path
 }
 

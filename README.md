@@ -62,9 +62,13 @@ logic run.
 
 The whole-channel benches co-simulate the sequencer's gate netlist in Icarus
 through ngspice's d_cosim, with kit cells at transistor level on its ports
-(bench/sequencer_cosim.spice). Icarus' engine loads once a process, so each
-of these decks is one transient of several events, each ended by a short
-reset pulse once it is read. The channel_gates and power benches simulate
+(bench/sequencer_logic.spice). The channel and ripple benches, whose rows
+time the sequence or pass ripple through the cells, also keep the kit
+clock buffer on clk (bench/sequencer_cosim.spice). The other whole-channel
+benches let the bridge read clk directly (bench/sequencer_cosim_direct.spice),
+which halves their run time. Icarus' engine loads once a process, so each of
+these decks is one transient of several events, each ended by a short reset
+pulse once it is read. The channel_gates and power benches simulate
 the same gates as transistors at tt, with `trtol=2` and a breakpoint in the
 middle of every clock edge for the cells' femtofarad nodes.
 
