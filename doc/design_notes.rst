@@ -615,6 +615,87 @@ that, but Icarus stopped with a declaration after use. The generator now
 comes first. A 200-event run gave the same held values from the
 Verilator builds before and after the move and from Icarus.
 
+5.8 Kit clock buffer in every co-simulated record
+-------------------------------------------------
+
+make test took 148 to 150 CPU-minutes against its budget of 120, and the
+co-simulated whole-channel benches take most of it. In these benches the
+sequencer's gates run in Icarus, and kit cells at transistor level
+receive clk and trig and drive charge, arm, clear and valid. The clock
+receiver, a clkbuf_2 switching every 5 ns, kept the steps short at every
+clock edge of the whole record, while the other cells switch only at an
+event. With a wire in its place the overload record took less than half
+the CPU time with the same error figures.
+
+The logic view is now split into three files. bench/sequencer_logic.spice
+holds the trigger receiver, the bridges, the gates and the output
+drivers. bench/sequencer_cosim.spice puts the kit clock buffer in front
+of them, and bench/sequencer_cosim_direct.spice lets the bridge read clk
+with its single threshold at vdd/2. The channel bench, whose rows time
+the sequence, and the ripple bench, whose ripple moves the clock edges
+through the cells, keep the buffer, as do the power-up and model
+benches. The rearm, overload, pileup, droop, inl_high and inl_low benches
+read clk directly. The trigger receiver and the output drivers stay
+transistors in every view, because the detector's switches must see real
+edges and drive. A `.if` on a deck parameter was tried first, but with a
+`.if` anywhere in the deck ngspice evaluates `.param` lines in file
+order, and the corner header that signoff writes defines the kit's
+resistor and capacitor parameters after the model files that use them,
+so the deck did not load.
+
+The channel and ripple benches at tt printed every figure unchanged
+through the split view with the buffer. Without the buffer the bridge
+takes each clock edge at the first time point past vdd/2, and most hold
+edges come 0.18 to 0.23 ns later at tt and up to 0.1 ns later at
+ff_hot. Gains moved by 0.05%, from another cause. The SiPM pulse's
+0.14 ns rise falls inside one step in both views, at a different place
+on the time grid, so each pulse delivers a slightly different charge:
+the 3 p.e. shaper peak of the pileup bench came out 0.054 mV higher.
+Every row's figure is a difference from a lone pulse or a residual from
+a fit, in which this cancels. The table compares the runs before and after the
+change, with the peak detector as the extraction of its drawn layout and
+every other block as its schematic netlist. CPU time is the user and
+system time of `signoff sim` for the one bench, with the two runs of a
+bench made side by side on a shared machine, so the seconds are higher
+than in a CI run.
+
+=====================  ========  ==========================  ==============  ==============
+Bench                  Corner    Row                         Kit buffer      Direct
+=====================  ========  ==========================  ==============  ==============
+rearm                  tt        rearm_error                 0.00008 mV      0.00001 mV
+rearm                  tt        ignored_error               0.0314 mV       0.0316 mV
+rearm                  tt        release_error               0.0659 mV       0.0658 mV
+rearm                  tt        CPU time                    302 s           149 s
+overload               tt        overload_10x                0.0008 mV       0.0010 mV
+overload               tt        overload_100x               0.1962 mV       0.1993 mV
+overload               tt        overload_release            0.0527 mV       0.0525 mV
+overload               tt        CPU time                    714 s           304 s
+overload               ff_hot    overload_10x                0.0184 mV       0.0182 mV
+overload               ff_hot    overload_100x               0.2365 mV       0.2378 mV
+overload               ff_hot    overload_release            0.1163 mV       0.1174 mV
+overload               ff_hot    CPU time                    955 s           354 s
+pileup                 tt        pileup                      0.02386 p.e.    0.02386 p.e.
+pileup                 tt        gain, no row                39.837 mV/p.e.  39.855 mV/p.e.
+pileup                 tt        CPU time                    186 s           93 s
+droop                  tt        droop                       0.0337 mV       0.0336 mV
+droop                  tt        CPU time                    73 s            36 s
+inl_high               tt        inl_high                    0.0725 %FS      0.0726 %FS
+inl_high               tt        gain, no row                39.728 mV/p.e.  39.746 mV/p.e.
+inl_high               tt        CPU time                    299 s           137 s
+inl_low                tt        inl_low                     0.0177 %FS      0.0178 %FS
+inl_low                tt        gain, no row                5.1365 mV/p.e.  5.1388 mV/p.e.
+inl_low                tt        CPU time                    264 s           130 s
+=====================  ========  ==========================  ==============  ==============
+
+The six benches took 1837 CPU-seconds at tt with the buffer and 848
+without it. A largest step of 2 ns in the overload record without the
+buffer cut its time points from 102,583 to 65,218 but not its CPU time
+(318 s against 304 s), and moved one hold edge by a clock period, so the
+step stays at 0.5 ns. About a third of the remaining time points sit
+just after the corners of the fixture's clock source, where ngspice
+restarts with a short step, although only the bridge reads that source
+in these benches.
+
 6. Front end at 50 ns shaping
 =============================
 
