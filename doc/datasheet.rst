@@ -76,16 +76,24 @@ injection has passed, and falls at the end of HOLD.
 3.2 Peak detector
 -----------------
 
-While armed, the detector's loop is linear. The charger conducts the
+While armed, the detector's loop is linear. Its lvt PMOS pair folds into
+NMOS sinks, and the folded output drives a degenerated NMOS whose
+current a PMOS mirror copies into the charger. The charger conducts the
 weak sink current (10 µA), so the hold node follows the shaper baseline
 and any tail at the speed of the steepest full-scale tail. When trig
 sets the window flip-flop, arm falls within a few nanoseconds and the
 sink is steered from the hold node to the charger output, so the current
 into the hold capacitor does not step. From then on the hold node keeps
-the largest value of the shaper output. At the hold edge the PMOS window
-switch opens the charge path. In RESET a 30 µA sink pulls the hold node
-back to the baseline with the loop closed. No reference level is
-switched onto the hold capacitor.
+the largest value of the shaper output. The PMOS window switch between
+the charger and the hold node has its gate at an NMOS follower's drop
+under the hold level while the window is open, so it cannot conduct
+backwards when the sink pulls the charger output low after the peak. At
+the hold edge the switch opens, and the amplifier output and the charger
+gate are clamped, so no node behind the switch follows a later pulse. A
+dummy on the hold node, gated by charge, takes back the charge that the
+switch's gate couples in at the edge. In RESET a 30 µA sink pulls the
+hold node back to the baseline with the loop closed. No reference level
+is switched onto the hold capacitor.
 
 3.3 Ranges
 ----------

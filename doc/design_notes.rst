@@ -433,6 +433,27 @@ overdrive rose from 9.6 to 17.4 ns at tt (17.9 ns at ss_cold, model
 bench), inside the 20 ns target, and trig's release after 12.5 p.e.
 from 737 to 750 ns at tt.
 
+3.11 Trigger turned back on a slow tail
+---------------------------------------
+
+With the redesigned detector the ripple bench at tt counted one false
+trigger on the 12.5 p.e. tail in ARMED, as with the wider shaper loads
+of note 6.8. Saved nets of the discriminator showed the cause. On the
+tail's 0.13 mV/ns fall the second stage's output sec rose through the
+first inverter's threshold at about 15 mV/ns, so n1 sat near mid-rail
+for several nanoseconds. A rising supply edge tipped n2 over and trig
+fell. As the hysteresis sink switched sides, outb fell 6 mV and sec
+dipped 15 mV, n1 rose back over its threshold, trig rose 1.3 ns after
+its fall, and fell again 0.9 ns later. The hysteresis is right in steady
+state but acts too slowly to carry the output stage across. A 2 x 2 µm
+MIM capacitor from n2 to sec, which switches in the same direction as
+sec, now kicks sec across the threshold as the output switches. It draws
+no current, so the trip points stay where they were. The ripple bench
+then counted no false trigger at the four corners, trig fell once on the
+tail at tt, and the release after 12.5 p.e. is 726 ns at tt and 782 ns
+at ss_cold (deadtime bench, schematic), against 719 and 772 ns in the
+last sign-off run without it.
+
 4. Channel
 ==========
 
@@ -1009,6 +1030,7 @@ supply ripple. Loads two and three times as wide, with the output device
 scaled with them, gave the crossing 11 and 21 mV of margin, but in the
 final run the ripple bench counted one false trigger at tt: trig fell on
 the 12.5 p.e. tail in ARMED, rose again 1.2 ns later and fell 0.8 ns
-after that, with the shaper output 7 mV under vth. The cause of that
-glitch was not traced, so the loads stay at 15/0.5 µm, and the crossing
-stands open in signoff/pending.
+after that, with the shaper output 7 mV under vth. The loads stay at
+15/0.5 µm, and the crossing stands open in signoff/pending. The same
+glitch came back with the redesigned detector and was traced to the
+discriminator's output stage (note 3.11).

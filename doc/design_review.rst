@@ -284,9 +284,9 @@ taken at twelve supply, temperature and process points. Its findings
 and their results are listed below. The results are those of the final
 sign-off run, with the peak detector as its extraction and every other
 block as its schematic, at tt, ss_cold, ff_hot and sf_cold unless a row
-names fewer corners. The detector's own findings (T2 to T4 and T8 to
-T10) and those of the logic, model and calibration (T11 to T13) are
-the next pieces of work, and each stands open in signoff/pending.
+names fewer corners. The detector's findings (T2 to T4 and T8 to T10)
+were closed by its redesign and redraw. Those of the logic, model and
+calibration (T11 to T13) stand open in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -312,22 +312,31 @@ the next pieces of work, and each stands open in signoff/pending.
    * - T2
      - A 12.5 p.e. pulse in HOLD moves the held output by 5.3 mV.
      - high
-     - Detector redesign (clamped charger and OTA output in HOLD).
-     - Open: hold-isolation in signoff/pending.
+     - Amplifier output and charger gate clamped in HOLD, weak sink on
+       the charger output (design note 2.10).
+     - hold_disturb row on the drawn detector: 0.38 to 0.64 mV
+       (ff_hot), peakdet_hold, extracted, 1 and 12.5 p.e. held.
    * - T3
      - A full-scale peak held through a long window leaks back through
        the window switch, 4.67 mV at ff_hot.
      - high
-     - Detector redesign.
-     - Open: window-droop in signoff/pending.
+     - Window switch's gate at an lvt NMOS follower's drop under hold
+       in the window (design note 2.11). The comment beside XMsw is
+       corrected.
+     - window_droop row: 0.0035 mV or less at the four corners,
+       0.13 mV at fs, 70 °C, 1.62 V (make crossings), peakdet_hold,
+       extracted.
    * - T4
      - The detector loop has 42° at a 0.75 V tracking level and 38.9°
        at sf_cold.
      - high
-     - Corner sf_cold added to both configurations. Compensation over
-       0.25 to 0.75 V comes with the detector's redesign.
-     - stability_peakdet 38.9° and stability_drawn 39.0° at sf_cold,
-       both in signoff/pending, with the level sweep.
+     - Folded-cascode amplifier with a 40 kΩ load, 5 kΩ degeneration
+       on the charger driver, na kept short (design notes 2.12, 2.13,
+       2.15).
+     - stability_drawn 60.0° (ff_hot) to 66.5° (ss_cold), least over
+       0.25 to 0.75 V at the armed sink and a 40 µA rise; 58.8° at
+       ff_hot without Magic's metal4-over-metal3 count ('tool:' row);
+       59.5° or more at every crossing.
    * - T5
      - The preamplifier's NMOS cascode left saturation at full scale
        (0.405 V output) and compressed the gain 3.5 to 3.9% at ff_hot.
@@ -355,18 +364,25 @@ the next pieces of work, and each stands open in signoff/pending.
    * - T8
      - The charge lane breaks the antenna rule on XMsn's gate.
      - medium
-     - Detector redesign with kit antenna diodes.
-     - Open: layout-antenna in signoff/pending.
+     - Kit antenna diodes on charge, arm and clear, port lanes ended at
+       their last via.
+     - make layout runs Magic's antenna check: no violation (21 on the
+       earlier drawing). signoff runs no antenna rules, a 'tool:' row.
    * - T9
      - Charge couples 1.07 mV into hold at the hold edge.
      - medium
-     - Detector redesign with vss lanes.
-     - Open: layout-coupling in signoff/pending.
+     - vss lanes between hold or fb and the switching lanes, in kept
+       from hold, a 4 µm dummy on hold gated by charge (design note
+       2.16).
+     - hold_step row: 0.035 to 0.059 mV, peakdet_droop, extracted.
    * - T10
      - The matched pairs are not drawn as the script says.
      - medium
-     - Detector redesign.
-     - Open: layout-matching in signoff/pending.
+     - Input pair, folding sinks, PMOS mirror and charger mirror each
+       one diffusion, dummy-A-B-B-A-dummy with mirrored halves. XMc1
+       with XMc2 and XMcs with XMnr share no terminal and are mirrored
+       units side by side.
+     - LVS, layout plot (datasheet section 5).
    * - T11
      - The flow routes a netlist that no bench simulates.
      - high
@@ -434,3 +450,148 @@ below.
      - Every row of the specification at sf_cold, crossings of ss at
        70 °C and 1.98 V and of sf and fs at both ends.
      - Every spec row at four corners. make crossings, doc/crossings.rst.
+
+6. Review of the front end at 50 ns shaping
+===========================================
+
+The channel with the rebuilt preamplifier and shaper was read and rerun
+after it was signed off: a clean clone's CI, the per-device noise
+summaries, the crossings table, and whole-channel cases on the deck of
+the channel bench. Its findings and their results are listed below.
+The findings that belong to the front end are the next piece of work,
+and each stands open in signoff/pending under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - U1
+     - At fs, 70 °C, 1.62 V the detector held its pedestal 28 mV under
+       the baseline and the 1 p.e. peak error was 80.9 mV. At sf, 0 °C,
+       1.98 V its loop had 39.7°.
+     - high
+     - The pair's drains sat at the charger driver's gate, out of
+       headroom with a fast lvt PMOS at low supply. The pair now folds
+       into NMOS sinks (design note 2.12).
+     - make crossings: peak_error_1pe 0.06 to 0.40 mV, detector offset
+       at the armed sink -1.2 to 3.5 mV with 21.7 to 29.0 MHz of
+       crossover, loop 59.5° or more at every crossing.
+   * - U2
+     - A 12.5 p.e. pulse in HOLD still moved the held output 4.6 mV,
+       and a full-scale peak through a 2550 ns window read 1.4 mV low.
+     - high
+     - T2 and T3.
+     - hold_disturb and window_droop rows (section 4, T2 and T3).
+   * - U3
+     - The nominal range ratio sits 2.8 to 4.2% low at every corner.
+     - medium
+     - Low range's units sized to centre the ratio.
+     - Open: ratio-centring.
+   * - U4
+     - vcm follows the pair's tail, so the pair works at about 0.72 of
+       its devices' transconductance.
+     - high
+     - vcm held stiff against XM2's gate.
+     - Open: front-end-gm.
+   * - U5
+     - The shaper's pair is 34 mV into triode at fs, 70 °C, 1.62 V, and
+       a glitch seen with wider loads was left untraced.
+     - medium
+     - Pair saturated at every crossing, glitch traced.
+     - Open: crossing-shaper-pair (make crossings: -34.3 mV).
+   * - U6
+     - Closer or larger earlier pulses approach the 0.1 p.e. pile-up
+       limit.
+     - medium
+     - Pile-up stated against spacing and size.
+     - Open: pileup-spacing.
+   * - U7
+     - make test took 148 CPU-minutes, two thirds of the overload record
+       in the kit clock buffer on clk.
+     - medium
+     - The clock reaches the co-simulated logic without the buffer in
+       the records that have no timing or ripple row (design note 5.8).
+     - CI_RESULT
+   * - U8
+     - make powerup-slow was last run on the earlier front end.
+     - low
+     - Rerun.
+     - Open: powerup-slow-rerun.
+   * - U9
+     - SNR 17.6 at ff_hot and 19.8 at sf_cold, short of the 20 aimed at.
+     - medium
+     - Non-pair noise cut.
+     - Open: snr-target.
+   * - U10
+     - SiPM dark current moves the shaper baseline 62 mV per µA.
+     - medium
+     - Baseline holder with the trim DAC.
+     - Open: baseline-holder.
+
+7. Two reviewers of the as-built channel
+========================================
+
+Two more reviewers read the as-built circuits and the project's own
+benches, with short runs on the decks of the sign-off run. Their
+findings and the results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - X1
+     - 10,000 p.e. drives in to 2.95 V at tt, so the gates on in see
+       2.7 to 2.8 V.
+     - high
+     - Switched shunt for overload current.
+     - Open: input-overstress.
+   * - X2
+     - At fs, 70 °C, 1.62 V the buffer's pair was in triode at the
+       pedestal and its gain error over the range was 3.33 mV.
+     - medium
+     - Mirror 64/0.6 µm with the output device in ratio, pair
+       24/0.6 µm, a MIM capacitor from vbp to vdd (design note 2.18).
+     - outbuf_pair_margin and outbuf_gain_error rows: pair margin at
+       0.21 V 69.5 mV or more and gain error 0.92 mV or less at every
+       corner and crossing, outbuf_range, schematic.
+   * - X3
+     - The detector's weak sink was out of saturation at the pedestal
+       and carried 7.9 to 8.8 of its 10 µA.
+     - medium
+     - Sink and every ib mirror built of 6/1 µm units, XMsa 2/0.5 µm
+       (design note 2.14).
+     - weak_sink_saturation row at 0.21 V: 78.8 to 98.7 mV at the four
+       corners (extracted), 64.3 mV or more at every crossing.
+   * - Y1
+     - range_ratio's 30 samples ran at tt alone.
+     - high
+     - The locked row names the four corners.
+     - Y1_RESULT
+   * - Y2
+     - disc_offset lets the trip sit above the 1 p.e. peak.
+     - medium
+     - Limit tied to each corner's peak, or the trim DAC.
+     - Open: disc-offset-peak.
+   * - Y3
+     - The overload rows end each overload's event with an external
+       reset.
+     - medium
+     - Overload rows on the channel's own re-arm.
+     - Open: overload-own-sequence.
+   * - Y4
+     - The droop row skipped 200 ns and scaled, and read a third of the
+       real droop.
+     - low
+     - Read from 10 ns after the hold edge to the end of HOLD (2489 ns),
+       unscaled, at 1 and 12.5 p.e. (design note 2.17).
+     - DROOP_RESULT

@@ -53,6 +53,12 @@ XMi2n   n2    n1    vss   vss   sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.2
 XMi3p   trig  n2    vdd   vdd   sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58   ps=8.58
 XMi3n   trig  n2    vss   vss   sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58   ps=4.58
 
+* A slow tail leaves sec near the first inverter's threshold for a few
+* ns, where a supply edge or the hysteresis switch-over turned the output
+* back once. n2 follows sec, so this capacitor kicks sec on across the
+* threshold as the output switches, and leaves the trip points alone.
+XCkick  n2    sec               sky130_fd_pr__cap_mim_m3_1  w=2   l=2
+
 * ---------------------------------------------------------------- wiring
 Cwtrig  trig  vss   20f
 
