@@ -236,8 +236,7 @@ tt. The corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, 0 °C, slow
 resistors and capacitors), ff_hot (1.98 V, 70 °C, fast resistors and
 capacitors) and sf_cold (slow NMOS, fast PMOS, 1.98 V, 0 °C, fast
 resistors and capacitors). A dash marks a bench that is not run at that
-corner. The detector's phase margin at sf_cold is under its limit and
-stands open for the detector's redesign (section 4.6).
+corner.
 
 =============================== ============= ======== ======== ======== ======== ========== =======
 Characteristic                  Limit         tt       ss_cold  ff_hot   sf_cold  Bench      Netlist
@@ -349,7 +348,71 @@ the hold edge.
 
 .. image:: figures/channel_tt.png
 
-4.2 Model and its agreement
+4.2 Peak detector and output buffer
+-----------------------------------
+
+The drawn detector is judged on its own by `signoff run
+signoff/peakdet.toml`, on its extraction, fed through the shaper's
+output impedance with shaper-like pulses and loaded by the output buffer
+and the ADC capacitor. Its figures at the four corners are listed below.
+The loop's margin is the least over tracking levels of 0.25 to 0.75 V,
+both at the armed sink (10 µA) and at a 40 µA rise, and its offset and
+crossover are those of the armed loop at 0.25 V.
+
+=============================== ============= ======== ======== ======== ======== ================= =======
+Characteristic                  Limit         tt       ss_cold  ff_hot   sf_cold  Bench             Netlist
+=============================== ============= ======== ======== ======== ======== ================= =======
+Loop phase margin, least (°)    45            62.8     66.5     60.0     61.7     peakdet_stability X
+Same, without metal4 over MIM   none          61.9     65.8     58.8     60.5     peakdet_stability X
+Armed offset at 0.25 V (mV)     none          1.14     -3.28    6.24     1.69     peakdet_stability X
+Armed crossover (MHz)           none          25.8     23.1     26.7     30.9     peakdet_stability X
+Weak sink Vds − Vdsat (mV)      0             86.6     89.1     78.8     98.7     peakdet_stability X
+Pulse in HOLD, largest (mV)     1             0.472    0.385    0.638    0.397    peakdet_hold      X
+Long window, 2.5 µs (mV)        1             0.0018   0.0016   0.0035   0.0027   peakdet_hold      X
+Hold-edge step (mV)             0.3           0.042    0.035    0.048    0.059    peakdet_droop     X
+Droop over HOLD (mV)            2             0.0022   0.0018   0.0011   0.0029   peakdet_droop     X
+=============================== ============= ======== ======== ======== ======== ================= =======
+
+The pulse in HOLD is a 12.5 p.e. pulse 90 ns, 0.6, 1.2 and 1.8 µs after
+the hold edge, with 1 or 12.5 p.e. held, against the same event without
+it. Most of what is left comes from the input pair, whose whole tail
+current moves into XMp2 (gate on hold) while the pulse is above the held
+level. The window figure is the larger change of 1 and 12.5 p.e. held
+through 2.5 µs of WINDOW after the peak has passed. The "without metal4
+over MIM" line repeats the sweep with the 157 fF that Magic counts under
+the MIM top plates taken out of hold. The margin at each tracking level,
+at the armed sink and at a 40 µA rise, is listed below.
+
+======= ============= ============= ============= =============
+Level   tt            ss_cold       ff_hot        sf_cold
+======= ============= ============= ============= =============
+0.25 V  62.8 / 67.1   66.5 / 74.1   60.0 / 63.8   61.7 / 64.5
+0.45 V  63.4 / 67.7   67.1 / 74.9   60.6 / 64.3   62.3 / 65.1
+0.65 V  64.6 / 69.9   68.8 / 81.2   61.6 / 65.6   63.5 / 66.7
+0.75 V  65.4 / 72.3   70.7 / 95.9   62.1 / 66.6   64.2 / 68.1
+======= ============= ============= ============= =============
+
+The output buffer alone (outbuf_range bench, schematic, 1 kΩ and 4 pF
+source, 2 pF load) keeps its input pair saturated from 0.21 V, and its
+gain error over 0.25 to 0.75 V stays under 1 mV, at every corner and
+crossing. The detector and buffer figures at the crossings (section
+4.6) are listed below.
+
+=============== ========== ========== ========== ========== ========== ==========
+Crossing        Margin     Offset     Crossover  Pulse in   Buffer     Buffer
+                (°)        (mV)       (MHz)      HOLD (mV)  pair (mV)  gain (mV)
+=============== ========== ========== ========== ========== ========== ==========
+ff_70c_1v62     63.7       1.29       23.8       0.70       180.4      0.65
+ss_70c_1v98     62.8       3.49       23.2       0.51       352.8      0.50
+sf_0c_1v98      62.2       1.52       29.0       0.35       537.1      0.46
+sf_70c_1v62     66.0       -1.24      22.3       0.55       407.0      0.45
+fs_0c_1v98      59.5       3.44       28.5       0.48       195.8      0.57
+fs_70c_1v62     64.0       1.33       21.7       0.70       69.6       0.92
+ss_fast_rc      65.1       -0.84      23.4       0.66       301.7      0.48
+ff_slow_rc      60.8       3.15       27.3       0.37       307.7      0.54
+=============== ========== ========== ========== ========== ========== ==========
+
+4.3 Model and its agreement
 ---------------------------
 
 The model bench measures the parameters of section 3.7 at each corner
@@ -395,7 +458,7 @@ The model agrees with the channel within 1.27 mV at every corner
 (ff_hot), at most at 12.5 p.e., where the model is linear with the gain
 fitted from 2 to 11 p.e.
 
-4.3 Dark-count calibration
+4.4 Dark-count calibration
 --------------------------
 
 The spectrum bench runs the model, with its parameters from its own
@@ -426,7 +489,7 @@ little under twice the gain, which pulls the 2 and 3 p.e. peaks down.
 
 .. image:: figures/dark_spectrum_tt.png
 
-4.4 Sequencer
+4.5 Sequencer
 -------------
 
 The sequencer's self-checking testbench (bench/seq_bench.sv) runs the
@@ -466,7 +529,7 @@ two-stage synchroniser. rst_n's removal check is cut for the same
 reason at the reset synchroniser, and everything that reset_n drives is
 timed with recovery and removal in the clk domain.
 
-4.5 Crossings
+4.6 Crossings
 -------------
 
 Each block's shortest bench and the channel bench were run once at the
@@ -477,12 +540,11 @@ and 1.62 V, ss at 70 °C and 1.98 V, sf and fs at 1.98 V and 0 °C and at
 table. The front end meets every figure there but one: SNR 17.0 or
 more, peaking time 43.9 to 60.7 ns, and a saturation margin of 5 mV or
 more except in the shaper's input pair at fs, 70 °C and 1.62 V, which is
-34 mV into triode (design note 6.8). The peak detector's 1 p.e. error is
-80.9 mV at that crossing, where it holds the pedestal 29 mV under the
-baseline, and its tracking loop has 39.7° at sf, 0 °C and 1.98 V, as at
-sf_cold. Each miss is listed in signoff/pending.
+34 mV into triode (design note 6.8), listed in signoff/pending. The
+peak detector and the output buffer meet every figure at every crossing
+(section 4.2), and the 1 p.e. peak error is 0.06 to 0.40 mV.
 
-4.6 Known limitations
+4.7 Known limitations
 ---------------------
 
 The hold edge lies 300 to 312 ns after trig at code 30 (hold_edge_delay
@@ -495,18 +557,16 @@ The 1 p.e. peak over noise meets its row at every corner but is under
 150 ns decay uncancelled and the input pair carries under half of the
 noise power (design note 6.3).
 
-The drawn peak detector keeps the findings of the last review that
-belong to it: its tracking loop has under 45° at sf_cold, a pulse in
-HOLD moves the held value, a long window leaks through the window
-switch, and its layout has antenna, coupling and matching faults. They
-are listed in signoff/pending and wait for the detector's redesign.
+A pulse that arrives in HOLD still moves the held output by up to
+0.64 mV while it lasts (section 4.2), through the charge of the
+detector's input pair.
 
 The model is linear from the shaper to the output, and its noise is
 white noise shaped by the same two poles as the signal, scaled to the
 rms of the .noise run, because ngspice gives no noise in a transient.
 The dark-count fit reads the gain low, because dark counts that overlap
 in the 2550 ns window lift events to just under whole multiples of the
-gain (section 4.3), and one seed is run.
+gain (section 4.4), and one seed is run.
 
 The sequencer's slacks come from the flow's own extraction with nominal
 interconnect at both corners, on a netlist that the flow synthesises
@@ -542,8 +602,10 @@ shaper    two-stage Miller amplifier (about 450 MHz), CR-RC of 24 ns a      0.57
 disc      lvt PMOS pair (56/1.4 µm), diode loads with cross-coupled pair   0.17 mA
           at 0.6, 2 µA hysteresis sink steered by the output, second
           stage, inverters
-peakdet   lvt PMOS OTA, PMOS charger and cascode window switch, 4 pF MIM,  0.09 mA
-          steered 10 µA weak sink, 30 µA reset sink, drawn in Magic
+peakdet   lvt PMOS pair folded into NMOS sinks, degenerated charger       0.13 mA
+          driver and lvt PMOS charger mirror, cascode window switch with
+          its gate under hold, clamps in HOLD, 4 pF MIM, steered 10 µA
+          weak sink, 30 µA reset sink, drawn in Magic
 outbuf    unity-gain two-stage Miller amplifier, lvt PMOS input            0.26 mA
 sequencer sky130_fd_sc_hd gates, 19 flip-flops with the reset              logic
           synchroniser, clock buffers, 1618 µm² of cells routed by the
@@ -553,9 +615,10 @@ sequencer sky130_fd_sc_hd gates, 19 flip-flops with the reset              logic
 The currents are design values at tt. The power row of section 4 is the
 measured figure of the whole channel.
 
-The drawn peak detector (160 × 93 µm, 14,984 µm²) is shown below: the
-hold capacitor's four units inside a ring of twelve dummies, the OTA pair
-and mirror interdigitated with dummies, and the steering pair and window
-switch each between dummies.
+The drawn peak detector (135 × 99 µm, 13,389 µm², 84 extracted
+devices) is shown below: the hold capacitor's four units inside a thin
+metal4 edge, the input pair, folding sinks and both mirrors each as one
+diffusion with dummies at its ends, hold between vss lanes on the quiet
+side of the rows, and the switching lanes on the far side.
 
 .. image:: figures/peakdet_layout.png

@@ -627,7 +627,7 @@ stays within 5 mV from 8.0 µs after the supply ramp starts at ss_cold
 holds rst_n low.
 
 4.13 Channel blind after an overload
------------------------------------
+------------------------------------
 
 In the first run of the overload bench at tt, a 125 p.e. pulse (10
 times the high range's full scale) held the preamplifier output at

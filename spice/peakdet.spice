@@ -26,7 +26,7 @@ XMpt   tail  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=8    l=1    ad=2.32
 XMp1   f1    in    tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58
 XMp2   f2    fb    tail  vdd   sky130_fd_pr__pfet_01v8_lvt w=16   l=0.5  ad=4.64  as=4.64  pd=32.58 ps=32.58
 
-* 30 uA sinks, 10 uA left for each cascode
+* 40 uA sinks, 20 uA left for each cascode
 XMf1   f1    ib    vss   vss   sky130_fd_pr__nfet_01v8     w=24   l=1    ad=6.96  as=6.96  pd=48.58 ps=48.58
 XMf2   f2    ib    vss   vss   sky130_fd_pr__nfet_01v8     w=24   l=1    ad=6.96  as=6.96  pd=48.58 ps=48.58
 XMc1   m1    vcn   f1    vss   sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58

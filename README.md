@@ -25,8 +25,8 @@ The project holds the sources listed below.
 | rtl/sequencer.sv | the sequencer, synthesised to sky130_fd_sc_hd |
 | model/shipeak.sv | the channel's real-number model, with the sequencer's RTL inside |
 | flow/ | the sequencer's design configuration, constraints and clock-tree hook for the stock OpenROAD flow |
-| scripts/ | synthesis, gate netlist to SPICE, kit cells for the benches, bench measurements, power-up, model, spectrum and flow benches, the dark-count fit, crossings table, plots |
-| bench/ | plain ngspice testbenches, the whole-channel fixture, the two views of the logic (co-simulated, reset levels), the model's block runs and the SystemVerilog testbenches of the model and the sequencer |
+| scripts/ | synthesis, gate netlist to SPICE, kit cells for the benches, Magic's antenna check, bench measurements, power-up, model, spectrum and flow benches, the dark-count fit, crossings table, plots |
+| bench/ | plain ngspice testbenches, the whole-channel fixture, the detector's loop sweep shared by both stability benches, the views of the logic (co-simulated with and without the clock buffer, reset levels), the model's block runs and the SystemVerilog testbenches of the model and the sequencer |
 | signoff/ | sign-off configurations of the channel and of the drawn peak detector, their locked limits and the pending list |
 | crossings/ | the configuration of the crossings of the ranges, run outside CI |
 | tests/ | tests of the measurement scripts, their cases and the planted faults |
@@ -41,7 +41,8 @@ OpenROAD, Tcl 8.6 with tcltest, Python 3 with NumPy, GNU make, the SKY130
 PDK under `PDK_ROOT` (default /opt/pdk) and the sign-off command
 `signoff`. `signoff` runs every bench at the corners of the specification,
 checks the drawn peak detector's DRC, LVS and extraction, and holds each
-figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is
+figure to its limit. It runs no antenna rules, so `make layout` runs
+Magic's own antenna check and fails on any violation. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every item that failed stands in
 signoff/pending. Python with matplotlib and KLayout's Python module write
 the figures in doc/figures and are not needed by CI. Verilator runs the
@@ -54,9 +55,9 @@ logic run.
 |---|---|
 | `make` | builds the sequencer views and the peak-detector layout, and runs the channel bench at tt |
 | `make bench BENCH=droop CORNER=ff_hot` | one bench at one corner |
-| `make layout` | draws the peak detector into build/layout/peakdet.gds |
+| `make layout` | draws the peak detector into build/layout/peakdet.gds, runs Magic's antenna check on it and builds the kit cells that its benches include |
 | `make test` | the project's own tests, then `signoff run` on every configuration in signoff/, then signoff/pending |
-| `make crossings` | each block's shortest bench and the channel bench at the crossings of the ranges, writing doc/crossings.rst (outside CI) |
+| `make crossings` | each block's shortest bench, the drawn detector's benches and the channel bench at the crossings of the ranges, six runs side by side, writing doc/crossings.rst (outside CI) |
 | `make powerup-slow` | the power-up bench with a 100 µs supply ramp at every corner (outside CI) |
 | `.ci/run` | continuous integration, which installs what is missing, calls `make test` and prints its wall and CPU time |
 
