@@ -238,43 +238,45 @@ capacitors) and sf_cold (slow NMOS, fast PMOS, 1.98 V, 0 °C, fast
 resistors and capacitors). A dash marks a bench that is not run at that
 corner.
 
-=============================== ============= ======== ======== ======== ======== ========== =======
-Characteristic                  Limit         tt       ss_cold  ff_hot   sf_cold  Bench      Netlist
-=============================== ============= ======== ======== ======== ======== ========== =======
-Gain, high range (mV/p.e.)      36 to 44 (tt) 39.84    41.11    37.46    35.99    channel    X
-Pedestal (mV)                   200 to 300    243.3    243.2    243.2    243.8    channel    X
-INL, high range (%FS)           1             0.072    0.066    0.112    0.026    inl_high   X
-INL, low range (%FS)            1             0.018    0.140    0.039    0.030    inl_low    X
-Range ratio, nominal            7.52 to 8.48  7.743    7.765    7.689    7.736    noise      X
-1 p.e. peak over rms noise      15            23.8     30.8     17.6     19.8     noise      X
-Peaking time, high (ns)         40 to 60 (tt) 51.2     57.9     46.3     40.8     noise      X
-Peaking time, low (ns)          none          51.1     53.2     46.7     40.9     noise      X
-Least saturation margin (mV)    0             66.6     24.2     27.0     77.2     headroom   X
-Pile-up error (p.e.)            0.1           0.0239   0.0261   0.0213   0.0227   pileup     X
-Droop over 2.5 µs (mV)          2             0.034    0.034    0.038    0.024    droop      X
-Pedestal shift, ripple (mV)     10            2.35     2.92     2.19     3.11     ripple     X
-Power (mW)                      10 (tt)       8.03     \-       \-       \-       power      X
-1 p.e. peak error (mV)          2             1.03     0.77     1.21     1.02     channel    X
-Hold edge at code 30 (ns)       300 to 312    311.2    307.7    308.9    309.9    channel    X
-Hold edge to valid (ns)         199 to 202    200.06   200.14   200.07   200.08   channel    X
-HOLD (ns)                       2499 to 2502  2500.02  2500.06  2500.03  2500.03  channel    X
-RESET after HOLD (ns)           159 to 162    159.98   159.95   159.97   159.97   channel    X
-trig release after 12.5 p.e.    850           719      772      685      662      deadtime   X
-CSA phase margin, high (°)      45            90.2     89.2     90.5     90.5     stability  X
-CSA phase margin, low (°)       45            85.3     84.2     85.8     85.5     stability  X
-Shaper phase margin (°)         45            90.8     91.2     94.0     89.0     stability  X
-Detector phase margin (°)       45            48.7     60.2     57.3     38.9     stability  X
-Buffer phase margin, 2 pF (°)   45            95.9     99.3     92.1     91.8     stability  X
-Model against channel (mV)      15            0.96     0.63     1.27     \-       model      M, X
-=============================== ============= ======== ======== ======== ======== ========== =======
+=============================== ============= ======== ======== ======== ======== ============ =======
+Characteristic                  Limit         tt       ss_cold  ff_hot   sf_cold  Bench        Netlist
+=============================== ============= ======== ======== ======== ======== ============ =======
+Gain, high range (mV/p.e.)      36 to 44 (tt) 39.65    41.00    36.92    35.95    channel      X
+Pedestal (mV)                   200 to 300    251.3    247.1    257.3    251.0    channel      X
+INL, high range (%FS)           1             0.084    0.125    0.078    0.042    inl_high     X
+INL, low range (%FS)            1             0.030    0.109    0.042    0.029    inl_low      X
+Range ratio, nominal            7.52 to 8.48  7.743    7.765    7.689    7.736    noise        X
+1 p.e. peak over rms noise      15            23.8     30.8     17.6     19.8     noise        X
+Peaking time, high (ns)         40 to 60 (tt) 51.3     57.9     46.3     40.8     noise        X
+Peaking time, low (ns)          none          51.2     53.3     46.7     41.0     noise        X
+Least saturation margin (mV)    0             66.6     24.2     27.0     77.2     headroom     X
+Pile-up error (p.e.)            0.1           0.0238   0.0260   0.0214   0.0226   pileup       X
+Droop over HOLD (mV)            2             0.084    0.072    0.090    0.072    droop        X
+Pedestal shift, ripple (mV)     10            1.98     2.37     2.64     3.01     ripple       X
+Power (mW)                      10 (tt)       8.08     \-       \-       \-       power        X
+1 p.e. peak error (mV)          2             0.105    0.087    0.232    0.080    channel      X
+Hold edge at code 30 (ns)       300 to 312    307.1    303.0    305.2    306.0    channel      X
+Hold edge to valid (ns)         199 to 202    200.05   200.11   200.05   200.07   channel      X
+HOLD (ns)                       2499 to 2502  2500.00  2500.00  2500.00  2500.00  channel      X
+RESET after HOLD (ns)           159 to 162    159.99   159.98   159.98   159.99   channel      X
+trig release after 12.5 p.e.    850           726      782      689      667      deadtime     X
+CSA phase margin, high (°)      45            90.2     89.2     90.5     90.5     stability    X
+CSA phase margin, low (°)       45            85.3     84.2     85.8     85.5     stability    X
+Shaper phase margin (°)         45            90.9     91.4     94.1     89.2     stability    X
+Detector phase margin (°)       45            62.8     66.5     60.0     61.7     stability    X
+Buffer phase margin, 2 pF (°)   45            81.5     85.2     77.5     75.2     stability    X
+Buffer pair margin, 0.21 V (mV) 0             315.2    380.4    228.8    537.1    outbuf_range S
+Buffer gain error (mV)          1             0.52     0.39     0.62     0.46     outbuf_range S
+Model against channel (mV)      15            1.17     0.77     1.04     \-       model        M, X
+=============================== ============= ======== ======== ======== ======== ============ =======
 
 The 1 p.e. peak over noise is taken at the shaper output, the node the
 detector copies, against the rms of a .noise run of the bias block,
 preamplifier and shaper with the detector and buffer as their loads,
 1 kHz to 1 GHz. It is an estimate, because ngspice's devices are silent
 in a transient. The noise at out with the detector tracking is
-1528 µV rms at tt and 1902 µV at ff_hot, against 1669 and 2107 µV at the
-shaper output, for a 1 p.e. peak over noise at out of 25.9 and 19.5. The
+1553 µV rms at tt and 1982 µV at ff_hot, against 1669 and 2107 µV at the
+shaper output, for a 1 p.e. peak over noise at out of 25.4 and 18.6. The
 five largest shares of the output noise power, from the same run's
 device summary, are listed below.
 
@@ -302,9 +304,7 @@ below.
 ----------------------------------------
 
 The rows below judge mismatch, start-up and the second events. Mismatch
-is taken over 30 fixed-seed samples, at every corner for the
-discriminator and the pedestal and at tt for the range ratio, whose row
-the specification judges there. The overload rows run at tt, ss_cold
+is taken over 30 fixed-seed samples at every corner. The overload rows run at tt, ss_cold
 and ff_hot, and the recovery rows of the low range at every corner. Start-up
 settling is the worst of the preamplifier output, the shaper baseline
 and the held pedestal.
@@ -312,28 +312,28 @@ and the held pedestal.
 =============================== ============= ======== ======== ======== ======== ================= =======
 Characteristic                  Limit         tt       ss_cold  ff_hot   sf_cold  Bench             Netlist
 =============================== ============= ======== ======== ======== ======== ================= =======
-Range ratio, mean − 3σ          7.52          7.724    \-       \-       \-       ratio             X
-Range ratio, mean + 3σ          8.48          7.767    \-       \-       \-       ratio             X
-Hysteresis, smallest (mV)       10            12.25    11.50    13.50    11.00    disc_mismatch     S
-Trip offset, mean + 3σ (mV)     20            14.4     13.3     15.9     14.1     disc_mismatch     S
-Pedestal, mean − 3σ (mV)        200           211.9    212.0    211.3    212.2    pedestal_mismatch X
-Pedestal, mean + 3σ (mV)        300           273.1    272.9    273.9    272.7    pedestal_mismatch X
-Start-up settling (mV)          5             0.002    0.616    0.000    0.000    powerup           X
-First event after start (mV)    2             0.0038   0.0755   0.0041   0.0071   powerup           X
-1 p.e. after re-arm (mV)        2             0.00008  0.00015  0.00018  0.00197  rearm             X
-1 p.e. 900 ns behind (mV)       2             0.0314   0.0012   0.1097   0.1373   rearm             X
-1 p.e. 20 ns after release (mV) 2             0.0659   0.0003   0.1231   0.2052   rearm             X
-1 p.e. 2 µs after 10× (mV)      2             0.0008   0.0036   0.0184   \-       overload          X
-1 p.e. 5 µs after 100× (mV)     2             0.196    0.283    0.236    \-       overload          X
-1 p.e. on release, 10× (mV)     2             0.053    0.001    0.116    \-       overload          X
-trig release, low, 10× (ns)     2000          1270     1435     1146     1024     recovery          X
-trig release, low, 100× (ns)    5000          2100     2442     1958     1710     recovery          X
+Range ratio, mean − 3σ          7.52          7.724    7.856    7.666    7.712    ratio             X
+Range ratio, mean + 3σ          8.48          7.767    7.923    7.700    7.756    ratio             X
+Hysteresis, smallest (mV)       10            11.75    11.50    13.00    10.75    disc_mismatch     S
+Trip offset, mean + 3σ (mV)     20            14.3     13.3     15.8     14.1     disc_mismatch     S
+Pedestal, mean − 3σ (mV)        200           228.5    224.4    233.9    228.0    pedestal_mismatch X
+Pedestal, mean + 3σ (mV)        300           272.2    268.1    278.2    271.3    pedestal_mismatch X
+Start-up settling (mV)          5             0.001    0.605    0.000    0.000    powerup           X
+First event after start (mV)    2             0.0044   0.0758   0.0043   0.0072   powerup           X
+1 p.e. after re-arm (mV)        2             0.00021  0.00013  0.00726  0.00057  rearm             X
+1 p.e. 900 ns behind (mV)       2             0.0791   0.0065   0.0968   0.0264   rearm             X
+1 p.e. 20 ns after release (mV) 2             0.0873   0.0059   0.0534   0.3637   rearm             X
+1 p.e. 2 µs after 10× (mV)      2             0.0058   0.0044   0.0145   \-       overload          X
+1 p.e. 5 µs after 100× (mV)     2             0.188    0.313    0.233    \-       overload          X
+1 p.e. on release, 10× (mV)     2             0.083    0.009    0.071    \-       overload          X
+trig release, low, 10× (ns)     2000          1275     1443     1150     1028     recovery          X
+trig release, low, 100× (ns)    5000          2106     2449     1962     1711     recovery          X
 =============================== ============= ======== ======== ======== ======== ================= =======
 
 At tt the channel with the sequencer as transistors (channel_gates and
-power) gave gain 39.84 mV/p.e., pedestal 243.3 mV, 1 p.e. peak error
-1.02 mV, hold edge 310.0 ns and valid 200.21 ns after it, HOLD
-2500.23 ns and RESET 159.76 ns, all within the channel rows. The
+power) gave gain 39.67 mV/p.e., pedestal 251.3 mV, 1 p.e. peak error
+0.145 mV, hold edge 306.3 ns and valid 200.18 ns after it, HOLD
+2500.1 ns and RESET 159.81 ns, all within the channel rows. The
 sequencer's own share of the supply power is 0.065 mW, included in the
 power row.
 
@@ -602,7 +602,7 @@ shaper    two-stage Miller amplifier (about 450 MHz), CR-RC of 24 ns a      0.57
 disc      lvt PMOS pair (56/1.4 µm), diode loads with cross-coupled pair   0.17 mA
           at 0.6, 2 µA hysteresis sink steered by the output, second
           stage, inverters
-peakdet   lvt PMOS pair folded into NMOS sinks, degenerated charger       0.13 mA
+peakdet   lvt PMOS pair folded into NMOS sinks, degenerated charger        0.13 mA
           driver and lvt PMOS charger mirror, cascode window switch with
           its gate under hold, clamps in HOLD, 4 pF MIM, steered 10 µA
           weak sink, 30 µA reset sink, drawn in Magic

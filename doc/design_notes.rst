@@ -445,14 +445,15 @@ for several nanoseconds. A rising supply edge tipped n2 over and trig
 fell. As the hysteresis sink switched sides, outb fell 6 mV and sec
 dipped 15 mV, n1 rose back over its threshold, trig rose 1.3 ns after
 its fall, and fell again 0.9 ns later. The hysteresis is right in steady
-state but acts too slowly to carry the output stage across. A 2 x 2 µm
+state but acts too slowly to carry the output stage across. A 1 x 1 µm
 MIM capacitor from n2 to sec, which switches in the same direction as
 sec, now kicks sec across the threshold as the output switches. It draws
-no current, so the trip points stay where they were. The ripple bench
-then counted no false trigger at the four corners, trig fell once on the
-tail at tt, and the release after 12.5 p.e. is 726 ns at tt and 782 ns
-at ss_cold (deadtime bench, schematic), against 719 and 772 ns in the
-last sign-off run without it.
+no current, so the trip points stay where they were. A 2 x 2 µm one did
+the same but slowed the decision at 10 mV overdrive from 17.4 to 20.4 ns
+at tt and 21.5 ns at ss_cold (model bench), over the 20 ns target. With
+1 x 1 µm the ripple bench counted no false trigger at the four corners,
+trig fell once on the tail at tt, the delay at ss_cold is 19.1 ns, and
+trig's release after 12.5 p.e. at ss_cold is 774 ns (deadtime bench).
 
 4. Channel
 ==========

@@ -57,7 +57,7 @@ XMi3n   trig  n2    vss   vss   sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.5
 * ns, where a supply edge or the hysteresis switch-over turned the output
 * back once. n2 follows sec, so this capacitor kicks sec on across the
 * threshold as the output switches, and leaves the trip points alone.
-XCkick  n2    sec               sky130_fd_pr__cap_mim_m3_1  w=2   l=2
+XCkick  n2    sec               sky130_fd_pr__cap_mim_m3_1  w=1   l=1
 
 * ---------------------------------------------------------------- wiring
 Cwtrig  trig  vss   20f
