@@ -120,7 +120,7 @@ starts.
 3.5 Dead time and overloads
 ---------------------------
 
-After a full-scale pulse (12.5 p.e.) trig stays high for 662 to 772 ns
+After a full-scale pulse (12.5 p.e.) trig stays high for 663 to 774 ns
 over the four corners (deadtime bench), because it releases once the
 SiPM's tail has fallen below vth less the discriminator's hysteresis. A
 pulse arriving while trig is still high opens no window, because the
@@ -241,25 +241,25 @@ corner.
 =============================== ============= ======== ======== ======== ======== ============ =======
 Characteristic                  Limit         tt       ss_cold  ff_hot   sf_cold  Bench        Netlist
 =============================== ============= ======== ======== ======== ======== ============ =======
-Gain, high range (mV/p.e.)      36 to 44 (tt) 39.65    41.00    36.92    35.95    channel      X
-Pedestal (mV)                   200 to 300    251.3    247.1    257.3    251.0    channel      X
-INL, high range (%FS)           1             0.084    0.125    0.078    0.042    inl_high     X
-INL, low range (%FS)            1             0.030    0.109    0.042    0.029    inl_low      X
+Gain, high range (mV/p.e.)      36 to 44 (tt) 39.68    40.99    36.87    35.96    channel      X
+Pedestal (mV)                   200 to 300    251.2    247.1    257.5    251.0    channel      X
+INL, high range (%FS)           1             0.086    0.125    0.075    0.043    inl_high     X
+INL, low range (%FS)            1             0.032    0.109    0.045    0.024    inl_low      X
 Range ratio, nominal            7.52 to 8.48  7.743    7.765    7.689    7.736    noise        X
 1 p.e. peak over rms noise      15            23.8     30.8     17.6     19.8     noise        X
-Peaking time, high (ns)         40 to 60 (tt) 51.3     57.9     46.3     40.8     noise        X
+Peaking time, high (ns)         40 to 60 (tt) 51.3     57.8     46.2     40.8     noise        X
 Peaking time, low (ns)          none          51.2     53.3     46.7     41.0     noise        X
 Least saturation margin (mV)    0             66.6     24.2     27.0     77.2     headroom     X
 Pile-up error (p.e.)            0.1           0.0238   0.0260   0.0214   0.0226   pileup       X
 Droop over HOLD (mV)            2             0.084    0.072    0.090    0.072    droop        X
-Pedestal shift, ripple (mV)     10            1.98     2.37     2.64     3.01     ripple       X
+Pedestal shift, ripple (mV)     10            1.98     2.35     2.34     2.86     ripple       X
 Power (mW)                      10 (tt)       8.08     \-       \-       \-       power        X
-1 p.e. peak error (mV)          2             0.105    0.087    0.232    0.080    channel      X
-Hold edge at code 30 (ns)       300 to 312    307.1    303.0    305.2    306.0    channel      X
+1 p.e. peak error (mV)          2             0.172    0.093    0.324    0.101    channel      X
+Hold edge at code 30 (ns)       300 to 312    310.1    306.2    308.2    308.9    channel      X
 Hold edge to valid (ns)         199 to 202    200.05   200.11   200.05   200.07   channel      X
 HOLD (ns)                       2499 to 2502  2500.00  2500.00  2500.00  2500.00  channel      X
 RESET after HOLD (ns)           159 to 162    159.99   159.98   159.98   159.99   channel      X
-trig release after 12.5 p.e.    850           726      782      689      667      deadtime     X
+trig release after 12.5 p.e.    850           720      774      685      663      deadtime     X
 CSA phase margin, high (°)      45            90.2     89.2     90.5     90.5     stability    X
 CSA phase margin, low (°)       45            85.3     84.2     85.8     85.5     stability    X
 Shaper phase margin (°)         45            90.9     91.4     94.1     89.2     stability    X
@@ -267,7 +267,7 @@ Detector phase margin (°)       45            62.8     66.5     60.0     61.7  
 Buffer phase margin, 2 pF (°)   45            81.5     85.2     77.5     75.2     stability    X
 Buffer pair margin, 0.21 V (mV) 0             315.2    380.4    228.8    537.1    outbuf_range S
 Buffer gain error (mV)          1             0.52     0.39     0.62     0.46     outbuf_range S
-Model against channel (mV)      15            1.17     0.77     1.04     \-       model        M, X
+Model against channel (mV)      15            0.90     0.67     0.93     \-       model        M, X
 =============================== ============= ======== ======== ======== ======== ============ =======
 
 The 1 p.e. peak over noise is taken at the shaper output, the node the
@@ -314,25 +314,25 @@ Characteristic                  Limit         tt       ss_cold  ff_hot   sf_cold
 =============================== ============= ======== ======== ======== ======== ================= =======
 Range ratio, mean − 3σ          7.52          7.724    7.856    7.666    7.712    ratio             X
 Range ratio, mean + 3σ          8.48          7.767    7.923    7.700    7.756    ratio             X
-Hysteresis, smallest (mV)       10            11.75    11.50    13.00    10.75    disc_mismatch     S
-Trip offset, mean + 3σ (mV)     20            14.3     13.3     15.8     14.1     disc_mismatch     S
+Hysteresis, smallest (mV)       10            12.00    11.50    13.50    11.00    disc_mismatch     S
+Trip offset, mean + 3σ (mV)     20            14.3     13.3     15.9     14.1     disc_mismatch     S
 Pedestal, mean − 3σ (mV)        200           228.5    224.4    233.9    228.0    pedestal_mismatch X
 Pedestal, mean + 3σ (mV)        300           272.2    268.1    278.2    271.3    pedestal_mismatch X
 Start-up settling (mV)          5             0.001    0.605    0.000    0.000    powerup           X
-First event after start (mV)    2             0.0044   0.0758   0.0043   0.0072   powerup           X
-1 p.e. after re-arm (mV)        2             0.00021  0.00013  0.00726  0.00057  rearm             X
-1 p.e. 900 ns behind (mV)       2             0.0791   0.0065   0.0968   0.0264   rearm             X
-1 p.e. 20 ns after release (mV) 2             0.0873   0.0059   0.0534   0.3637   rearm             X
-1 p.e. 2 µs after 10× (mV)      2             0.0058   0.0044   0.0145   \-       overload          X
-1 p.e. 5 µs after 100× (mV)     2             0.188    0.313    0.233    \-       overload          X
-1 p.e. on release, 10× (mV)     2             0.083    0.009    0.071    \-       overload          X
-trig release, low, 10× (ns)     2000          1275     1443     1150     1028     recovery          X
-trig release, low, 100× (ns)    5000          2106     2449     1962     1711     recovery          X
+First event after start (mV)    2             0.0043   0.0756   0.0050   0.0071   powerup           X
+1 p.e. after re-arm (mV)        2             0.00107  0.00033  0.00314  0.00371  rearm             X
+1 p.e. 900 ns behind (mV)       2             0.0332   0.0045   0.0173   0.0957   rearm             X
+1 p.e. 20 ns after release (mV) 2             0.0002   0.0010   0.2786   0.3772   rearm             X
+1 p.e. 2 µs after 10× (mV)      2             0.0037   0.0037   0.0097   \-       overload          X
+1 p.e. 5 µs after 100× (mV)     2             0.192    0.313    0.216    \-       overload          X
+1 p.e. on release, 10× (mV)     2             0.019    0.004    0.077    \-       overload          X
+trig release, low, 10× (ns)     2000          1271     1438     1147     1024     recovery          X
+trig release, low, 100× (ns)    5000          2101     2444     1958     1708     recovery          X
 =============================== ============= ======== ======== ======== ======== ================= =======
 
 At tt the channel with the sequencer as transistors (channel_gates and
-power) gave gain 39.67 mV/p.e., pedestal 251.3 mV, 1 p.e. peak error
-0.145 mV, hold edge 306.3 ns and valid 200.18 ns after it, HOLD
+power) gave gain 39.69 mV/p.e., pedestal 251.2 mV, 1 p.e. peak error
+0.189 mV, hold edge 308.9 ns and valid 200.18 ns after it, HOLD
 2500.1 ns and RESET 159.81 ns, all within the channel rows. The
 sequencer's own share of the supply power is 0.065 mW, included in the
 power row.
@@ -429,32 +429,32 @@ agreement are listed below.
 Model parameter or figure       tt       ss_cold  ff_hot
 =============================== ======== ======== ========
 Baseline (mV)                   249.9    250.2    250.1
-Gain, high (mV/p.e.)            39.77    41.11    37.16
-Gain, low (mV/p.e.)             5.138    5.225    4.844
-Peaking time, high (ns)         118.3    131.8    107.0
-Peaking time, low (ns)          115.3    127.2    104.4
+Gain, high (mV/p.e.)            39.76    41.09    37.16
+Gain, low (mV/p.e.)             5.137    5.228    4.842
+Peaking time, high (ns)         118.2    132.0    106.9
+Peaking time, low (ns)          115.4    127.2    104.5
 Noise, high (µV rms)            1669     1333     2107
 Noise, low (µV rms)             784      685      924
-Threshold offset (mV)           8.24     7.12     9.88
-Hysteresis, ramp (mV)           14.55    13.94    15.95
-Discriminator delay (ns)        17.35    17.87    17.72
-Follow offset (mV)              −4.85    −5.44    −5.05
-Tracking offset (mV)            −2.10    −1.74    −2.24
-Tracking slope (%)              0.122    0.070    0.304
-Droop (µV/µs)                   12       13       13
-Buffer offset (mV)              0.33     0.11     0.82
-Held at 1 p.e., model (mV)      283.10   284.22   280.93
-Held at 1 p.e., channel (mV)    283.12   284.31   280.66
-Held at 3 p.e., model (mV)      362.74   366.50   355.49
-Held at 3 p.e., channel (mV)    362.80   366.55   355.57
-Held at 6 p.e., model (mV)      482.19   489.92   467.33
-Held at 6 p.e., channel (mV)    482.20   490.00   467.43
-Held at 12.5 p.e., model (mV)   740.99   757.32   709.64
-Held at 12.5 p.e., channel (mV) 740.03   756.69   708.37
-Agreement (mV), limit 15        0.96     0.63     1.27
+Threshold offset (mV)           8.20     7.12     9.72
+Hysteresis, ramp (mV)           14.52    13.96    15.67
+Discriminator delay (ns)        18.30    19.06    18.36
+Follow offset (mV)              1.12     −3.28    6.19
+Tracking offset (mV)            0.04     0.30     0.24
+Tracking slope (%)              −0.295   −0.415   −0.313
+Droop (µV/µs)                   4        5        4
+Buffer offset (mV)              0.16     0.03     0.41
+Held at 1 p.e., model (mV)      290.88   288.12   294.02
+Held at 1 p.e., channel (mV)    290.88   288.13   294.34
+Held at 3 p.e., model (mV)      370.17   369.97   368.11
+Held at 3 p.e., channel (mV)    370.25   370.13   368.08
+Held at 6 p.e., model (mV)      489.12   492.74   479.25
+Held at 6 p.e., channel (mV)    489.24   493.16   479.32
+Held at 12.5 p.e., model (mV)   746.83   758.73   720.05
+Held at 12.5 p.e., channel (mV) 745.92   758.06   719.13
+Agreement (mV), limit 15        0.90     0.67     0.93
 =============================== ======== ======== ========
 
-The model agrees with the channel within 1.27 mV at every corner
+The model agrees with the channel within 0.93 mV at every corner
 (ff_hot), at most at 12.5 p.e., where the model is linear with the gain
 fitted from 2 to 11 p.e.
 
@@ -476,11 +476,11 @@ Dark-count figure (tt)           Value
 ================================ ========
 Events                           10000
 Peaks fitted                     3
-Peak 1, 2, 3 (mV)                284.02, 323.17, 362.74
-Peak width, shared (mV rms)      1.63
-Gain from the fit (mV/p.e.)      39.22
-Model's own gain (mV/p.e.)       39.82
-Gain error (%), limit 2          1.50
+Peak 1, 2, 3 (mV)                291.77, 330.77, 370.04
+Peak width, shared (mV rms)      1.61
+Gain from the fit (mV/p.e.)      39.03
+Model's own gain (mV/p.e.)       39.65
+Gain error (%), limit 2          1.54
 ================================ ========
 
 The fit reads the gain low, because a second dark count inside the

@@ -516,7 +516,10 @@ and each stands open in signoff/pending under the key named.
      - medium
      - The clock reaches the co-simulated logic without the buffer in
        the records that have no timing or ripple row (design note 5.8).
-     - CI_RESULT
+     - Those six records took 54% less CPU at tt. make test in a clean
+       clone: 32 minutes and 206 CPU-minutes on 8 cores, with range_ratio
+       at four corners and the detector's new benches. The budget is
+       missed: ci-time in signoff/pending.
    * - U8
      - make powerup-slow was last run on the earlier front end.
      - low

@@ -86,72 +86,82 @@ as the kit cells' transistors.
 
 | Row | Limit | Worst figure (corner) | Bench | Logic | Status |
 |---|---|---|---|---|---|
-| gain_typical | 36 to 44 mV/p.e. at tt | 39.84 (tt) | channel | co-simulated | met |
-| gain_corners | 30 to 50 mV/p.e. | 35.99 (sf_cold) | channel | co-simulated | met |
-| pedestal | 200 to 300 mV | 243.2 to 243.8 | channel | co-simulated | met |
+| gain_typical | 36 to 44 mV/p.e. at tt | 39.68 (tt) | channel | co-simulated | met |
+| gain_corners | 30 to 50 mV/p.e. | 35.96 (sf_cold) | channel | co-simulated | met |
+| pedestal | 200 to 300 mV | 247.1 to 257.5 | channel | co-simulated | met |
 | pileup | 0.1 p.e. or less | 0.026 (ss_cold) | pileup | co-simulated | met |
-| droop | 2 mV or less | 0.038 (ff_hot) | droop | co-simulated | met |
-| inl_high | 1 %FS or less | 0.112 (ff_hot) | inl_high | co-simulated | met |
-| inl_low | 1 %FS or less | 0.140 (ss_cold) | inl_low | co-simulated | met |
-| range_ratio | 7.52 to 8.48, 3σ of 30 samples | 7.724 (tt) to 7.767 (tt), mean ± 3σ | ratio | none | met |
+| droop | 2 mV or less | 0.090 (ff_hot) | droop | co-simulated | met |
+| inl_high | 1 %FS or less | 0.125 (ss_cold) | inl_high | co-simulated | met |
+| inl_low | 1 %FS or less | 0.109 (ss_cold) | inl_low | co-simulated | met |
+| range_ratio | 7.52 to 8.48, 3σ of 30 samples at each corner | 7.666 (ff_hot) to 7.923 (ss_cold), mean ± 3σ | ratio | none | met |
 | range_ratio_nominal | 7.52 to 8.48 | 7.689 (ff_hot) | noise | none | met |
 | snr | 15 or more | 17.6 (ff_hot) | noise | none | met |
-| shaper_peaking | 40 to 60 ns at tt | 51.2 (tt) | noise | none | met |
-| shaper_peaking_corners | 35 to 65 ns | 40.8 to 57.9 | noise | none | met |
+| shaper_peaking | 40 to 60 ns at tt | 51.3 (tt) | noise | none | met |
+| shaper_peaking_corners | 35 to 65 ns | 40.8 to 57.8 | noise | none | met |
 | headroom | 0 mV or more | 24.2 (ss_cold) | headroom | none | met |
-| pedestal_shift | 10 mV or less | 3.11 (sf_cold) | ripple | co-simulated | met |
-| pedestal_shift_stretch | 4 mV or less, stretch | 3.11 (sf_cold) | ripple | co-simulated | printed |
-| power | 10 mW or less at tt | 8.03 (tt) | power | transistors | met |
+| outbuf_pair_margin | 0 mV or more, at 0.21 V | 228.8 (ff_hot) | outbuf_range | none | met |
+| outbuf_gain_error | 1 mV or less | 0.62 (ff_hot) | outbuf_range | none | met |
+| pedestal_shift | 10 mV or less | 2.86 (sf_cold) | ripple | co-simulated | met |
+| pedestal_shift_stretch | 4 mV or less, stretch | 2.86 (sf_cold) | ripple | co-simulated | printed |
+| power | 10 mW or less at tt | 8.08 (tt) | power | transistors | met |
 | stability_csa_high | 45° or more | 89.2 (ss_cold) | stability | none | met |
 | stability_csa_low | 45° or more | 84.2 (ss_cold) | stability | none | met |
-| stability_shaper | 45° or more | 89.0 (sf_cold) | stability | none | met |
-| stability_peakdet | 45° or more | 38.9 (sf_cold) | stability | none | open |
-| stability_buffer | 45° or more | 91.8 (sf_cold) | stability | none | met |
-| peak_error_1pe | 2 mV or less | 1.21 (ff_hot) | channel | co-simulated | met |
-| hold_edge_delay | 300 to 312 ns at code 30 | 311.2 (tt) | channel | co-simulated | met |
-| valid_delay | 199 to 202 ns | 200.14 (ss_cold) | channel | co-simulated | met |
-| hold_length | 2499 to 2502 ns | 2500.06 (ss_cold) | channel | co-simulated | met |
-| reset_length | 159 to 162 ns | 159.95 (ss_cold) | channel | co-simulated | met |
-| rearm_error | 2 mV or less | 0.002 (sf_cold) | rearm | co-simulated | met |
-| ignored_error | 2 mV or less | 0.14 (sf_cold) | rearm | co-simulated | met |
-| release_error | 2 mV or less | 0.21 (sf_cold) | rearm | co-simulated | met |
+| stability_shaper | 45° or more | 89.2 (sf_cold) | stability | none | met |
+| stability_peakdet | 45° or more, least over 0.25 to 0.75 V | 60.0 (ff_hot) | stability | none | met |
+| stability_buffer | 45° or more | 75.2 (sf_cold) | stability | none | met |
+| weak_sink_saturation | 0 mV or more, at 0.21 V | 78.8 (ff_hot) | stability | none | met |
+| peak_error_1pe | 2 mV or less | 0.32 (ff_hot) | channel | co-simulated | met |
+| hold_edge_delay | 300 to 312 ns at code 30 | 306.2 to 310.1 | channel | co-simulated | met |
+| valid_delay | 199 to 202 ns | 200.11 (ss_cold) | channel | co-simulated | met |
+| hold_length | 2499 to 2502 ns | 2499.99 (ff_hot) | channel | co-simulated | met |
+| reset_length | 159 to 162 ns | 159.98 (ss_cold) | channel | co-simulated | met |
+| rearm_error | 2 mV or less | 0.004 (sf_cold) | rearm | co-simulated | met |
+| ignored_error | 2 mV or less | 0.10 (sf_cold) | rearm | co-simulated | met |
+| release_error | 2 mV or less | 0.38 (sf_cold) | rearm | co-simulated | met |
 | ignored_in_reset | 1 | 1 | rearm | co-simulated | met |
-| dead_time | 850 ns or less | 772 (ss_cold) | deadtime | none | met |
+| dead_time | 850 ns or less | 774 (ss_cold) | deadtime | none | met |
 | false_triggers | 0 | 0 | ripple | co-simulated | met |
-| overload_10x | 2 mV or less, tt, ss_cold, ff_hot | 0.018 (ff_hot) | overload | co-simulated | met |
-| overload_100x | 2 mV or less, tt, ss_cold, ff_hot | 0.28 (ss_cold) | overload | co-simulated | met |
-| overload_release | 2 mV or less, tt, ss_cold, ff_hot | 0.12 (ff_hot) | overload | co-simulated | met |
-| recovery_low_10x | 2000 ns or less | 1435 (ss_cold) | recovery | none | met |
-| recovery_low_100x | 5000 ns or less | 2442 (ss_cold) | recovery | none | met |
-| powerup_csa, _baseline, _pedestal | 5 mV or less | 0.62 (ss_cold) | powerup | co-simulated | met |
+| overload_10x | 2 mV or less, tt, ss_cold, ff_hot | 0.010 (ff_hot) | overload | co-simulated | met |
+| overload_100x | 2 mV or less, tt, ss_cold, ff_hot | 0.31 (ss_cold) | overload | co-simulated | met |
+| overload_release | 2 mV or less, tt, ss_cold, ff_hot | 0.08 (ff_hot) | overload | co-simulated | met |
+| recovery_low_10x | 2000 ns or less | 1438 (ss_cold) | recovery | none | met |
+| recovery_low_100x | 5000 ns or less | 2444 (ss_cold) | recovery | none | met |
+| powerup_csa, _baseline, _pedestal | 5 mV or less | 0.60 (ss_cold) | powerup | co-simulated | met |
 | powerup_first_event | 2 mV or less | 0.076 (ss_cold) | powerup | co-simulated | met |
 | disc_hysteresis | 10 mV or more in every sample | 11.00 (sf_cold) | disc_mismatch | none | met |
-| disc_offset | ±20 mV, 3σ | 15.9 (ff_hot, mean + 3σ) | disc_mismatch | none | met |
-| disc_release | −20 mV or more, 3σ | -12.5 (ss_cold, mean − 3σ) | disc_mismatch | none | met |
-| pedestal_mismatch | 200 to 300 mV, 3σ | 211.3 to 273.9 (ff_hot, ff_hot) | pedestal_mismatch | none | met |
-| gates_gain, gates_pedestal | as gain_typical, pedestal, at tt | 39.84 mV/p.e., 243.3 mV (tt) | channel_gates | transistors | met |
-| gates_hold_edge_delay, gates_valid_delay | as the channel rows, at tt | 310.0 ns, 200.21 ns (tt) | channel_gates | transistors | met |
-| gates_peak_error_1pe | 2 mV or less at tt | 1.02 (tt) | channel_gates | transistors | met |
-| gates_hold_length, gates_reset_length | as the channel rows, at tt | 2500.23 ns, 159.76 ns (tt) | power | transistors | met |
-| model_agreement | 15 mV or less, tt, ss_cold, ff_hot | 1.27 (ff_hot) | model | co-simulated, against the model | met |
-| sequencer_bench | 0 failures | 0 of 365 checks | seq_bench | RTL in the model, Icarus | met |
+| disc_offset | ±20 mV, 3σ | 15.9 (ff_hot), mean + 3σ | disc_mismatch | none | met |
+| disc_release | −20 mV or more, 3σ | -12.5 (ss_cold), mean − 3σ | disc_mismatch | none | met |
+| pedestal_mismatch | 200 to 300 mV, 3σ | 224.4 to 278.2 | pedestal_mismatch | none | met |
+| gates_gain, gates_pedestal | as gain_typical, pedestal, at tt | 39.69 mV/p.e., 251.2 mV (tt) | channel_gates | transistors | met |
+| gates_hold_edge_delay, gates_valid_delay | as the channel rows, at tt | 308.9 ns, 200.18 ns (tt) | channel_gates | transistors | met |
+| gates_peak_error_1pe | 2 mV or less at tt | 0.19 (tt) | channel_gates | transistors | met |
+| gates_hold_length, gates_reset_length | as the channel rows, at tt | 2500.13 ns, 159.81 ns (tt) | power | transistors | met |
+| model_agreement | 15 mV or less, tt, ss_cold, ff_hot | 0.93 (ff_hot) | model | co-simulated, against the model | met |
+| sequencer_bench | 0 failures | 0 failures | seq_bench | RTL in the model, Icarus | met |
 | sequencer_reset | 0 unknown samples | 0 | seq_bench | RTL in the model, Icarus | met |
 | sequencer_route | 0 violations | 0 | seq_flow | routed | met |
 | sequencer_setup_slow, _hold_slow | 0 ns or more | 3.10, 1.03 ns | seq_flow | routed | met |
 | sequencer_setup_fast, _hold_fast | 0 ns or more | 6.30, 0.26 ns | seq_flow | routed | met |
 | sequencer_area | reported, stretch | 1618 µm² of cells | seq_flow | routed | printed |
-| dark_spectrum_gain | 2% or less, stretch | 1.50 (tt) | spectrum | model, Verilator | met |
+| dark_spectrum_gain | 2% or less, stretch | 1.54 (tt) | spectrum | model, Verilator | met |
 
 The configuration of the drawn peak detector, `signoff run
-signoff/peakdet.toml`, passes DRC, LVS and extraction and its droop_drawn
-row at the four corners, and its planted layout fault is caught by LVS.
-Its stability_drawn row is met at tt, ss_cold and ff_hot and missed at
-sf_cold (39.0°), so its verdict is SIGNOFF OPEN. The channel's verdict is
-also SIGNOFF OPEN: every row is met at every corner it is judged at,
-except stability_peakdet at sf_cold (38.9°). Both wait for the peak
-detector's redesign and stand in signoff/pending, with the detector's
-other findings, the logic's and calibration's, the crossings that miss
-and the CI run time.
+signoff/peakdet.toml`, passes DRC, LVS and extraction, and its rows on
+the extracted detector alone, fed through the shaper's output impedance
+and loaded by the output buffer, are listed below. Its planted layout
+fault is caught by LVS. Both configurations give SIGNOFF PASS. The
+items that signoff does not judge (the CI budget, the antenna rules and
+Magic's count of metal4 under the MIM plates, and the parts of the front
+end, logic, model and drawing still to be built) stand in
+signoff/pending, which CI prints.
+
+| Row | Limit | Worst figure (corner) | Bench | Status |
+|---|---|---|---|---|
+| stability_drawn | 45° or more, least over 0.25 to 0.75 V | 60.0 (ff_hot) | peakdet_stability | met |
+| hold_disturb | 1 mV or less | 0.64 (ff_hot) | peakdet_hold | met |
+| window_droop | 1 mV or less | 0.0035 (ff_hot) | peakdet_hold | met |
+| hold_step | 0.3 mV or less | 0.059 (sf_cold) | peakdet_droop | met |
+| droop_drawn | 2 mV or less | 0.0029 (sf_cold) | peakdet_droop | met |
 
 The planted faults are caught: the output buffer's Miller capacitor
 returned to vss (tests/faults/outbuf_miller_to_ground.patch) by the
@@ -164,16 +174,23 @@ by seq_bench, and the detector's load resistor wired to the wrong lane
 
 ## 5. Run time
 
-The final `.ci/run` in a clean clone took 24 minutes of wall time on 8
-cores and 150 CPU-minutes in all (8,844 s user and 147 s system), with
-nothing else running on the machine. The power bench runs about 13
-minutes on one core and channel_gates 6, the overload bench about 8
-CPU-minutes at each of three corners, and each whole-channel bench 1 to
-3 CPU-minutes a corner at four corners. The specification's 30-minute
-aim is met on 8 cores, and the 120 CPU-minute budget is missed, so a
-2-core machine is expected to take about 79 minutes, inside CI's 120
-minutes. The item ci-time stands in signoff/pending with the attempts
-made to cut the time.
+The final `.ci/run` in a clean clone took 32 minutes of wall time on 8
+cores and 206 CPU-minutes in all (12,191 s user and 142 s system), with
+nothing else running on the machine. An earlier clean-clone run of the
+same benches, with the same time points in each deck, took 47 minutes
+and 324 CPU-minutes, so the machine's own speed under a full load moves
+these figures by half again. The largest shares of the final run were
+powerup (23 CPU-minutes at four corners), the sampled rows ratio and
+pedestal_mismatch (41 together, about 10 to 18 s a sample), ripple (19),
+overload (17 at three corners), power (15) and model (13). The rearm, overload, pileup, droop, inl_high and inl_low records
+read clk without the kit clock buffer, which halved their CPU time at tt
+(design note 5.8), and range_ratio's 90 added samples and the detector's
+new benches took about 20 CPU-minutes more. The specification's
+30-minute aim is missed by 2 minutes on 8 cores and the 120 CPU-minute
+budget is missed, so a 2-core machine is expected to take about 105
+minutes, inside CI's 120 minutes but with little to spare. The item
+ci-time stands in signoff/pending with the attempts made to cut the
+time.
 
 ## 6. Documents
 
