@@ -542,7 +542,7 @@ more, peaking time 43.9 to 60.7 ns, and a saturation margin of 5 mV or
 more except in the shaper's input pair at fs, 70 °C and 1.62 V, which is
 34 mV into triode (design note 6.8), listed in signoff/pending. The
 peak detector and the output buffer meet every figure at every crossing
-(section 4.2), and the 1 p.e. peak error is 0.06 to 0.40 mV.
+(section 4.2), and the 1 p.e. peak error is 0.06 to 0.39 mV.
 
 4.7 Known limitations
 ---------------------

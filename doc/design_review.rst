@@ -478,7 +478,7 @@ and each stands open in signoff/pending under the key named.
      - The pair's drains sat at the charger driver's gate, out of
        headroom with a fast lvt PMOS at low supply. The pair now folds
        into NMOS sinks (design note 2.12).
-     - make crossings: peak_error_1pe 0.06 to 0.40 mV, detector offset
+     - make crossings: peak_error_1pe 0.06 to 0.39 mV, detector offset
        at the armed sink -1.2 to 3.5 mV with 21.7 to 29.0 MHz of
        crossover, loop 59.5° or more at every crossing.
    * - U2
