@@ -36,8 +36,8 @@ XMm2   na    m1    vdd   vdd   sky130_fd_pr__pfet_01v8     w=8    l=0.5  ad=2.32
 
 * The hold capacitor is the only integrator in the loop. Rl loads na to a
 * replica of the XMcs gate voltage at 10 uA, which sets the crossover and
-* keeps the armed and end-of-window offsets equal. 40 kOhm puts the na
-* pole near 150 MHz.
+* keeps the armed and end-of-window offsets equal. 40 kOhm keeps the na
+* pole several times above the crossover.
 XMpr   nr    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8     w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 XMnr   nr    nr    nrs   vss   sky130_fd_pr__nfet_01v8_lvt w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XRnr   nrs   vss   vss   sky130_fd_pr__res_high_po   w=0.35 l=5.5
@@ -64,8 +64,9 @@ XMsn   chb   charge vgw  vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12
 XMsp   chb   charge vdd  vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26  ps=2.26
 XMsw   hold  chb   nw    vdd   sky130_fd_pr__pfet_01v8     w=6    l=0.35 ad=1.74  as=1.74  pd=12.58 ps=12.58
 
-* Half-width dummy on hold, gated by charge, whose overlap takes back the
-* charge that chb's rise couples into hold at the hold edge.
+* Dummy on hold, gated by charge, whose overlap takes back the charge that
+* chb's rise couples into hold at the hold edge. 4 um was set on the
+* extracted cell.
 XMsd   hold  charge hold vdd   sky130_fd_pr__pfet_01v8     w=4    l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ---------------------------------------------------------------- hold clamps
