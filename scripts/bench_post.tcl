@@ -213,9 +213,6 @@ proc post_pileup {} {
     figure error_pe    [measure::pileup_error $train $lone $gain]
 }
 
-# Droop is the held output's change from the valid edge to just before
-# RESET, scaled to the whole 2.5 us after the hold edge, which keeps the
-# reading clear of the strong sink switching on at the RESET edge.
 # The held output from just after the hold-edge step to the last
 # nanosecond of HOLD, unscaled, at 1 and 12.5 p.e.: HOLD is the 2.5 us in
 # which the output is read.
@@ -223,9 +220,10 @@ proc post_droop {} {
     set waves [load dr_events]
     set times [measure::wave $waves time]
     set out [measure::wave $waves v(out)]
+    set events [events $waves {1pe full}]
     set worst 0
     foreach name {1pe full} {
-        set event [dict get [events $waves $name] $name]
+        set event [dict get $events $name]
         set hold_edge [dict get $event hold_edge]
         set hold_length [lindex [sequence_lengths $waves $hold_edge] 0]
         set change [measure::held_change $times $out [expr {$hold_edge + 10e-9}] \
