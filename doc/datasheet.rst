@@ -557,9 +557,9 @@ The 1 p.e. peak over noise meets its row at every corner but is under
 150 ns decay uncancelled and the input pair carries under half of the
 noise power (design note 6.3).
 
-A pulse that arrives in HOLD still moves the held output by up to
-0.64 mV while it lasts (section 4.2), through the charge of the
-detector's input pair.
+A pulse that arrives in HOLD still moves the held output while it lasts,
+by up to 0.64 mV at the four corners and 0.70 mV at the crossings
+(section 4.2), through the charge of the detector's input pair.
 
 The model is linear from the shaper to the output, and its noise is
 white noise shaped by the same two poles as the signal, scaled to the
