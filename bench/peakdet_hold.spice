@@ -70,17 +70,20 @@ save sh hold out
 * ---------------------------------------------------------------- hold isolation
 * The held output with and without the pulses in HOLD, compared from
 * valid (200 ns after the hold edge) to the end of HOLD, for a small and a
-* full-scale held value.
+* full-scale held value. Both runs are resampled on one 0.5 ns grid first,
+* because vectors of two plots are subtracted sample by sample.
 set hold_disturb = 0
 foreach held 1 12.5
   alterparam npe_held = $held
   alterparam disturb = 0
   reset
   tran 0.5n 3.4u 0 1n
+  linearize v(out)
   set quiet_plot = $curplot
   alterparam disturb = 1
   reset
   tran 0.5n 3.4u 0 1n
+  linearize v(out)
   let moved = abs(v(out) - {$quiet_plot}.v(out))
   meas tran moved_max max moved from=1110n to=3400n
   let moved_mv = 1e3*moved_max
