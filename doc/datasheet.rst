@@ -37,7 +37,10 @@ vdd, vss        supply    1.62 to 1.98 V
 in              input     SiPM anode, DC level 0.85 V, positive charge
 ibias           input     10 µA sunk by the chip's bias generator
 vref            input     1.20 V reference, source impedance up to 1 kΩ
-vth             input     discriminator threshold, absolute
+vth             input     discriminator threshold, absolute, set on each part
+                          half a p.e. above the level at which noise starts
+                          to fire trig, not from the pedestal at out
+                          (section 3.1)
 range           input     0 selects 40 mV/p.e., 1 selects 5 mV/p.e.
 clk             input     100 MHz clock
 rst_n           input     asynchronous reset, active low, held 10 µs after power-up
@@ -72,6 +75,12 @@ the trigger, plus 0 to 10 ns because the trigger is asynchronous to clk. Codes 0
 synchroniser's minimum of 20 to 30 ns. valid rises 200 ns after the hold
 edge, when the buffer has settled and the window switch's charge
 injection has passed, and falls at the end of HOLD.
+
+vth is set on each part by a scan of trig's rate against vth, half a
+p.e. above the level at which noise starts to fire it. The pedestal at
+out is no reference for vth, because the detector's and buffer's
+offsets lie between it and the shaper output that the discriminator
+compares.
 
 3.2 Peak detector
 -----------------
@@ -156,7 +165,10 @@ the overload moves vcm, which returns with its filter. In the whole
 channel (overload bench, high range, hold codes 30 and 255) a 1 p.e.
 pulse 2 µs after 10 times full scale, 5 µs after 100 times, or 20 ns
 after trig falls after 10 times, is held like a lone one (rows in
-section 4.1).
+section 4.1). In these rows a 20 ns rst_n pulse ends the overload's own
+event 0.35 µs (code 255) or 0.65 µs (code 30) after it. On the
+channel's own sequence the next pulse is taken only once the overload's
+HOLD and RESET have passed.
 
 3.6 Start-up
 ------------
@@ -307,7 +319,9 @@ The rows below judge mismatch, start-up and the second events. Mismatch
 is taken over 30 fixed-seed samples at every corner. The overload rows run at tt, ss_cold
 and ff_hot, and the recovery rows of the low range at every corner. Start-up
 settling is the worst of the preamplifier output, the shaper baseline
-and the held pedestal.
+and the held pedestal. In the overload rows a 20 ns rst_n pulse ends
+the overload's own event, so they do not show the channel's own
+sequence (section 3.5).
 
 =============================== ============= ======== ======== ======== ======== ================= =======
 Characteristic                  Limit         tt       ss_cold  ff_hot   sf_cold  Bench             Netlist
@@ -318,6 +332,8 @@ Hysteresis, smallest (mV)       10            12.00    11.50    13.50    11.00  
 Trip offset, mean + 3σ (mV)     20            14.3     13.3     15.9     14.1     disc_mismatch     S
 Pedestal, mean − 3σ (mV)        200           228.5    224.4    233.9    228.0    pedestal_mismatch X
 Pedestal, mean + 3σ (mV)        300           272.2    268.1    278.2    271.3    pedestal_mismatch X
+Same, 300 samples, − 3σ (mV)    200           224.1    220.0    229.5    223.7    pedestal_mismatch X
+Same, 300 samples, + 3σ (mV)    300           280.3    276.4    286.3    279.6    pedestal_mismatch X
 Start-up settling (mV)          5             0.001    0.605    0.000    0.000    powerup           X
 First event after start (mV)    2             0.0043   0.0756   0.0050   0.0071   powerup           X
 1 p.e. after re-arm (mV)        2             0.00107  0.00033  0.00314  0.00371  rearm             X
@@ -329,6 +345,14 @@ First event after start (mV)    2             0.0043   0.0756   0.0050   0.0071 
 trig release, low, 10× (ns)     2000          1271     1438     1147     1024     recovery          X
 trig release, low, 100× (ns)    5000          2101     2444     1958     1708     recovery          X
 =============================== ============= ======== ======== ======== ======== ================= =======
+
+The pedestal's samples reach every device, each finger of the extracted
+detector with its own draw. The row's 30 seeds drew a narrow spread of
+the detector and buffer: out less the shaper output spreads 4.8 mV rms
+over them and 7.4 mV over the next 270 seeds at tt. The 300-sample
+lines, from `signoff sim` of the same deck with 300 samples at each
+corner, are the ones to size the ADC's input range by: 220.0 (ss_cold)
+to 286.3 mV (ff_hot).
 
 At tt the channel with the sequencer as transistors (channel_gates and
 power) gave gain 39.69 mV/p.e., pedestal 251.2 mV, 1 p.e. peak error
@@ -464,8 +488,8 @@ fitted from 2 to 11 p.e.
 The spectrum bench runs the model, with its parameters from its own
 block runs and its noise on, under SiPM dark counts at 500 kHz with 8%
 cross-talk (each avalanche fires a further cell with probability 0.08),
-the threshold at half a p.e. above the baseline and hold code 255, so
-each window lasts 2550 ns. Verilator runs 10,000 events, and
+the threshold at half a p.e. above the shaper's baseline and hold code
+255, so each window lasts 2550 ns. Verilator runs 10,000 events, and
 scripts/spectrum_fit.py fits Gaussians of one shared width on a
 stepped continuum to the histogram of the held values, and takes the
 gain from a weighted line through the peak centres. The results are

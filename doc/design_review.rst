@@ -601,3 +601,23 @@ findings and the results are listed below.
      - droop row 0.072 to 0.090 mV (ff_hot), droop bench, the worse
        of 1 and 12.5 p.e.; droop_drawn 0.0011 to 0.0029 mV on the
        drawn detector alone.
+
+8. The datasheet against the runs
+=================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - Z1
+     - vth's reference, the overload rows' external reset and the
+       pedestal's 300-sample spread were unstated.
+     - medium
+     - Datasheet sections 2, 3.1, 3.5 and 4.1.
+     - pedestal_mismatch, 300 samples, extracted detector: 220.0
+       (ss_cold) to 286.3 mV (ff_hot).

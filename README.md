@@ -131,7 +131,7 @@ as the kit cells' transistors.
 | disc_hysteresis | 10 mV or more in every sample | 11.00 (sf_cold) | disc_mismatch | none | met |
 | disc_offset | ±20 mV, 3σ | 15.9 (ff_hot), mean + 3σ | disc_mismatch | none | met |
 | disc_release | −20 mV or more, 3σ | -12.5 (ss_cold), mean − 3σ | disc_mismatch | none | met |
-| pedestal_mismatch | 200 to 300 mV, 3σ | 224.4 to 278.2 | pedestal_mismatch | none | met |
+| pedestal_mismatch | 200 to 300 mV, 3σ | 224.4 to 278.2 (30 samples; 220.0 to 286.3 over 300, datasheet section 4.1) | pedestal_mismatch | none | met |
 | gates_gain, gates_pedestal | as gain_typical, pedestal, at tt | 39.69 mV/p.e., 251.2 mV (tt) | channel_gates | transistors | met |
 | gates_hold_edge_delay, gates_valid_delay | as the channel rows, at tt | 308.9 ns, 200.18 ns (tt) | channel_gates | transistors | met |
 | gates_peak_error_1pe | 2 mV or less at tt | 0.19 (tt) | channel_gates | transistors | met |
@@ -144,6 +144,10 @@ as the kit cells' transistors.
 | sequencer_setup_fast, _hold_fast | 0 ns or more | 6.30, 0.26 ns | seq_flow | routed | met |
 | sequencer_area | reported, stretch | 1618 µm² of cells | seq_flow | routed | printed |
 | dark_spectrum_gain | 2% or less, stretch | 1.54 (tt) | spectrum | model, Verilator | met |
+
+The overload rows end each overload's own event with a 20 ns rst_n
+pulse, so they do not show the channel's own sequence (datasheet,
+section 3.5).
 
 The configuration of the drawn peak detector, `signoff run
 signoff/peakdet.toml`, passes DRC, LVS and extraction, and its rows on
