@@ -178,23 +178,24 @@ by seq_bench, and the detector's load resistor wired to the wrong lane
 
 ## 5. Run time
 
-The final `.ci/run` in a clean clone took 32 minutes of wall time on 8
-cores and 206 CPU-minutes in all (12,191 s user and 142 s system), with
-nothing else running on the machine. An earlier clean-clone run of the
-same benches, with the same time points in each deck, took 47 minutes
-and 324 CPU-minutes, so the machine's own speed under a full load moves
-these figures by half again. The largest shares of the final run were
-powerup (23 CPU-minutes at four corners), the sampled rows ratio and
-pedestal_mismatch (41 together, about 10 to 18 s a sample), ripple (19),
-overload (17 at three corners), power (15) and model (13). The rearm, overload, pileup, droop, inl_high and inl_low records
-read clk without the kit clock buffer, which halved their CPU time at tt
-(design note 5.8), and range_ratio's 90 added samples and the detector's
-new benches took about 20 CPU-minutes more. The specification's
-30-minute aim is missed by 2 minutes on 8 cores and the 120 CPU-minute
-budget is missed, so a 2-core machine is expected to take about 105
-minutes, inside CI's 120 minutes but with little to spare. The item
-ci-time stands in signoff/pending with the attempts made to cut the
-time.
+The final `.ci/run` in a clean clone took 11 minutes of wall time on 8
+cores and 73 CPU-minutes in all (671 s wall, 4,309 s user and 50 s
+system), inside the specification's 30-minute aim and the 120
+CPU-minute budget. Earlier clean-clone runs of the same benches, with
+the same time points in each deck, took 32 minutes and 206 CPU-minutes
+and 47 minutes and 324 CPU-minutes: the machine's own speed has moved
+these figures by up to 4.5 times (one overload record at ff_hot took
+109 s here, against about 7 CPU-minutes in the 206-minute run, and a
+pedestal_mismatch sample 3 s against 10 to 18 s). At the present speed a
+2-core machine is expected to take about 40 minutes; at the slowest speed
+seen, 324 CPU-minutes would take about 160, over CI's 120. So the item
+ci-time stays in signoff/pending with the attempts made to cut the time.
+The largest shares of the 206-minute run were powerup (23 CPU-minutes at
+four corners), the sampled rows ratio and pedestal_mismatch (41
+together), ripple (19), overload (17 at three corners), power (15) and
+model (13). The rearm, overload, pileup, droop, inl_high and inl_low
+records read clk without the kit clock buffer, which halved their CPU
+time at tt (design note 5.8).
 
 ## 6. Documents
 
