@@ -599,7 +599,7 @@ because the channel has no layout of its own yet, and its gate netlist
 is simulated in the channel benches without wire loads.
 
 CI's run time follows the machine's speed: the final clean-clone run
-took 11 minutes and 73 CPU-minutes on 8 cores, within the
+took 12 minutes and 74 CPU-minutes on 8 cores, within the
 specification's 30-minute aim and 120 CPU-minute budget, and earlier
 runs of the same benches up to 47 minutes and 324 CPU-minutes (README,
 section 5).

@@ -178,8 +178,8 @@ by seq_bench, and the detector's load resistor wired to the wrong lane
 
 ## 5. Run time
 
-The final `.ci/run` in a clean clone took 11 minutes of wall time on 8
-cores and 73 CPU-minutes in all (671 s wall, 4,309 s user and 50 s
+The final `.ci/run` in a clean clone took 12 minutes of wall time on 8
+cores and 74 CPU-minutes in all (705 s wall, 4,368 s user and 50 s
 system), inside the specification's 30-minute aim and the 120
 CPU-minute budget. Earlier clean-clone runs of the same benches, with
 the same time points in each deck, took 32 minutes and 206 CPU-minutes
