@@ -316,7 +316,8 @@ below.
 ----------------------------------------
 
 The rows below judge mismatch, start-up and the second events. Mismatch
-is taken over 30 fixed-seed samples at every corner. The overload rows run at tt, ss_cold
+is taken over 30 fixed-seed samples at every corner, and the pedestal
+also over 300. The overload rows run at tt, ss_cold
 and ff_hot, and the recovery rows of the low range at every corner. Start-up
 settling is the worst of the preamplifier output, the shaper baseline
 and the held pedestal. In the overload rows a 20 ns rst_n pulse ends
@@ -599,10 +600,8 @@ because the channel has no layout of its own yet, and its gate netlist
 is simulated in the channel benches without wire loads.
 
 CI's run time follows the machine's speed: the final clean-clone run
-took 12 minutes and 74 CPU-minutes on 8 cores, within the
-specification's 30-minute aim and 120 CPU-minute budget, and earlier
-runs of the same benches up to 47 minutes and 324 CPU-minutes (README,
-section 5).
+met the specification's 30-minute aim and 120 CPU-minute budget, and
+earlier runs of the same benches missed both (README, section 5).
 
 5. Blocks
 =========

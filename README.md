@@ -185,8 +185,9 @@ CPU-minute budget. Earlier clean-clone runs of the same benches, with
 the same time points in each deck, took 32 minutes and 206 CPU-minutes
 and 47 minutes and 324 CPU-minutes: the machine's own speed has moved
 these figures by up to 4.5 times (one overload record at ff_hot took
-109 s here, against about 7 CPU-minutes in the 206-minute run, and a
-pedestal_mismatch sample 3 s against 10 to 18 s). At the present speed a
+109 s in this run, against about 7 CPU-minutes in the 206-minute run,
+and a pedestal_mismatch sample about 3 CPU-seconds in `signoff sim` at
+tt against 10 to 18 s then). At the present speed a
 2-core machine is expected to take about 40 minutes; at the slowest speed
 seen, 324 CPU-minutes would take about 160, over CI's 120. So the item
 ci-time stays in signoff/pending with the attempts made to cut the time.
